@@ -18,13 +18,19 @@ MAX_EVALUATIONS = 80
 # Lattice points tried after the Newton steps, best predicted first
 CANDIDATES = 8
 
+# An end code is a null if its error is within this many quantisation floors
+FLOOR_MARGIN = 2.0
+
+# How far the linear null may lie past the end of an array, in LSB
+END_SLACK = 1.0
+
 
 class SearchError(RuntimeError):
     """The search could not give a code."""
 
 
 class NoNullInRange(SearchError):
-    """The best code sits at an end of an array, so the null lies outside its span."""
+    """The null lies beyond the end of an array."""
 
 
 @dataclass(frozen=True)
@@ -138,12 +144,14 @@ def search(evaluate, start=Code(256, CB_TARGET, 16), max_evaluations=MAX_EVALUAT
 
     evaluate(code) returns the signed complex bridge error (for example the TX gain over
     the ANT gain at the RX port). Two or three probes give Newton steps for R and C, and a
-    coordinate search of 2 LSB on each array finishes. Raises NoNullInRange when the best
-    code sits at an end of an array.
+    coordinate search of 2 LSB on each array finishes. A best code at an array end is kept
+    when the null lies inside the arrays; NoNullInRange is raised only when it lies beyond
+    an end.
     """
     count = _Counter(evaluate, max_evaluations)
     steps = {"rb": 16, "cb": 2, "ca": 2}
     code = start
+    slopes = {}
     try:
         base = count(code)
         slopes = _slopes(count, code, base, steps)
@@ -169,13 +177,55 @@ def search(evaluate, start=Code(256, CB_TARGET, 16), max_evaluations=MAX_EVALUAT
         pass
     code, error = count.best()
     result = Result(code, error, len(count.cache), count.history)
-    ends = code.at_end()
-    if ends:
-        raise NoNullInRange(
-            f"best code {code} sits at the end of {', '.join(ends)}: no null in range "
-            f"(|error| {abs(error):.3g} after {result.evaluations} evaluations)"
-        )
+    if code.at_end():
+        beyond = _beyond_end(code, error, _local_slopes(count.cache, code, slopes))
+        if beyond:
+            raise NoNullInRange(
+                f"best code {code}: the null lies beyond the end of {', '.join(beyond)}, no null in range "
+                f"(|error| {abs(error):.3g} after {result.evaluations} evaluations)"
+            )
     return result
+
+
+def _local_slopes(cache, code, fallback):
+    """Slopes at code from neighbours that the search already evaluated, else the fallback."""
+    base = cache[code]
+    slopes = dict(fallback)
+    for array in ARRAYS:
+        for step in (1, -1, 2, -2):
+            probe = code.moved(array, step)
+            if probe != code and probe in cache:
+                slopes[array] = (cache[probe] - base) / (getattr(probe, array) - getattr(code, array))
+                break
+    return slopes
+
+
+def _beyond_end(code, error, slopes):
+    """Arrays at an end whose null lies past that end.
+
+    The null counts as inside when the error is within FLOOR_MARGIN quantisation floors
+    (half an LSB of every array) and the linear null of each end array lies within
+    END_SLACK LSB of its span. R_BAL and C_BAL are solved with C_ANT held, and C_ANT
+    with R_BAL and C_BAL held in turn, keeping the nearer of the two.
+    """
+    if any(array not in slopes for array in ARRAYS):
+        return code.at_end()
+    floor = 0.5 * sum(abs(slopes[array]) for array in ARRAYS)
+    deep = abs(error) <= FLOOR_MARGIN * floor
+    beyond = []
+    for array in code.at_end():
+        partners = [("rb", "cb")] if array != "ca" else [("rb", "ca"), ("cb", "ca")]
+        outside = []
+        for first, second in partners:
+            matrix = np.array([[slopes[first].real, slopes[second].real], [slopes[first].imag, slopes[second].imag]])
+            if abs(np.linalg.det(matrix)) < 1e-30:
+                continue
+            step = np.linalg.solve(matrix, [-error.real, -error.imag])
+            value = getattr(code, array) + step[[first, second].index(array)]
+            outside.append(max(-value, value - (SIZES[array] - 1), 0.0))
+        if not deep or not outside or min(outside) > END_SLACK:
+            beyond.append(array)
+    return beyond
 
 
 def _lattice(code, base, slopes):

@@ -90,6 +90,33 @@ def test_null_below_rbal_bottom_fails():
         search(evaluate)
 
 
+def test_null_at_c_ant_top_passes():
+    # C_BAL near its bottom leaves C_ANT at its top as the only null inside the arrays
+    evaluate = bridge(200.3, 1.0, 31)
+    result = search(evaluate)
+    found = isolation_db(evaluate, result.code)
+    print(f"found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
+    assert result.code.ca == 31
+    assert 1 <= result.code.cb <= 2
+    assert found > 70
+
+
+def test_null_at_c_ant_bottom_passes():
+    evaluate = bridge(150.4, 29.0, 0)
+    result = search(evaluate)
+    found = isolation_db(evaluate, result.code)
+    print(f"found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
+    assert result.code.ca == 0
+    assert found > 70
+
+
+def test_null_just_past_c_ant_top_fails():
+    # Two C_ANT LSB past the top with C_BAL already at its bottom
+    evaluate = bridge(200.3, 0.0, 33)
+    with pytest.raises(NoNullInRange, match="ca"):
+        search(evaluate)
+
+
 def test_null_beyond_c_ant_fails():
     evaluate = bridge(200.0, 0.0, 60)
     with pytest.raises(NoNullInRange):
