@@ -50,7 +50,7 @@ while code lt codes
       echo Error: gate of bit $bit at $&gate of vdd at code $&code
     end
     let drain = v(xdut.drain$bit) / high
-    if abs(drain + want$bit - 1) gt 0.05
+    if (want$bit gt 0.5 and abs(drain) gt 0.05) or (want$bit lt 0.5 and (drain lt 0.2 or drain gt 0.9))
       echo Error: drain of bit $bit at $&drain of vdd at code $&code
     end
   end

@@ -81,6 +81,27 @@ def tone_phasor(t, v, freq, start, stop):
     return complex(2.0 / count * np.sum(values * np.exp(-2j * np.pi * freq * grid)))
 
 
+def tone_envelope(t, v, freq, start, stop, periods):
+    """Amplitude of one tone over consecutive windows of whole periods from start to stop.
+
+    Returns the window centres and the amplitudes |A| of tone_phasor in each window.
+    """
+    freq = _finite(freq, "envelope frequency")
+    start = _finite(start, "envelope start")
+    stop = _finite(stop, "envelope stop")
+    if freq <= 0:
+        raise ValueError(f"envelope: frequency must be positive, not {freq}")
+    if isinstance(periods, bool) or int(periods) != periods or periods < 1:
+        raise ValueError(f"envelope: periods must be a whole number, not {periods!r}")
+    length = int(periods) / freq
+    count = math.floor((stop - start) / length * (1 + 1e-12))
+    if count < 2:
+        raise ValueError(f"envelope: fewer than two windows of {length:.6g} s fit in {start:.6g} to {stop:.6g} s")
+    edges = start + np.arange(count) * length
+    amplitudes = [abs(tone_phasor(t, v, freq, edge, edge + length)) for edge in edges]
+    return edges + length / 2, np.array(amplitudes)
+
+
 def noise_figure_db(inoise_spectrum, source_ohm=50.0, t0=290.0):
     """Noise figure in dB from a one-point input-referred noise density in V/sqrt(Hz)."""
     try:
@@ -163,6 +184,19 @@ def ring_amplitude(t, i, start, stop):
         raise ValueError("ring: fewer than two samples in the window")
     values = i[window] - np.mean(i[window])
     return float((values.max() - values.min()) / 2)
+
+
+def extremes(t, y, start, stop):
+    """Lowest and highest value of y in [start, stop], the window's ends interpolated."""
+    t, y = _record(t, y, "extremes")
+    start = _finite(start, "extremes start")
+    stop = _finite(stop, "extremes stop")
+    if stop <= start:
+        raise ValueError(f"extremes: window {start:.6g} to {stop:.6g} s is empty")
+    _covered(t, start, stop, "extremes")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate((np.interp([start, stop], t, y), y[inside]))
+    return float(values.min()), float(values.max())
 
 
 def read_table(path, names):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from kelbal.measure import (BOLTZMANN, average_current, crossing, noise_figure_db, read_table,
+from kelbal.measure import (BOLTZMANN, average_current, crossing, noise_figure_db, read_table, tone_envelope,
                             ring_amplitude, settling_time, tone_phasor)
 
 
@@ -64,6 +64,34 @@ def divider_input_noise(source_ohm, series_ohm, load_ohm, temperature=290.0):
     output = 4 * BOLTZMANN * temperature * (
         (source_ohm + series_ohm) * gain**2 + load_ohm * ((source_ohm + series_ohm) / (source_ohm + series_ohm + load_ohm))**2)
     return math.sqrt(output) / gain
+
+
+def test_tone_envelope_follows_a_rising_amplitude():
+    # A 2 GHz tone whose amplitude steps from 1 mV to 3 mV at 20 ns
+    t = np.arange(0, 40e-9, 5e-12)
+    amplitude = np.where(t < 20e-9, 1e-3, 3e-3)
+    v = amplitude * np.cos(2 * math.pi * 2e9 * t + 0.3)
+    centres, values = tone_envelope(t, v, 2e9, 0, 40e-9, 4)
+    print(f"{values.size} windows, first {values[0]:.4g} V, last {values[-1]:.4g} V")
+    assert values.size == 20
+    assert centres[0] == pytest.approx(1e-9)
+    assert values[0] == pytest.approx(1e-3, rel=1e-3)
+    assert values[-1] == pytest.approx(3e-3, rel=1e-3)
+    assert np.all(values[centres < 19e-9] < 1.01e-3)
+    assert np.all(values[centres > 21e-9] > 2.97e-3)
+
+
+def test_tone_envelope_rejects_bad_input():
+    t = np.arange(0, 10e-9, 5e-12)
+    v = np.cos(2 * math.pi * 2e9 * t)
+    with pytest.raises(ValueError, match="two windows"):
+        tone_envelope(t, v, 2e9, 0, 3e-9, 4)
+    with pytest.raises(ValueError, match="whole number"):
+        tone_envelope(t, v, 2e9, 0, 10e-9, 1.5)
+    with pytest.raises(ValueError, match="outside the record"):
+        tone_envelope(t, v, 2e9, 0, 20e-9, 4)
+    with pytest.raises(ValueError, match="positive"):
+        tone_envelope(t, v, -2e9, 0, 10e-9, 4)
 
 
 def test_noise_figure_of_resistive_divider():

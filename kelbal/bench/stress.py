@@ -1,0 +1,373 @@
+"""Device stress bench under the 0 dBm TX tone."""
+
+import math
+import re
+import resource
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kelbal import measure
+from kelbal.bench.frontend import FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, deck, environment, instance, log
+from kelbal.bench.trim import START, trim
+from kelbal.ngspice import SimulationError, run_batch
+from kelbal.trim import SearchError
+
+# Blocks whose every 1.8 V MOS is held to the limit
+CELLS = ("rbal", "cbal", "cant", "lna")
+MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?")
+KIT = "sky130_fd_pr__"
+GROUND = {"0", "gnd"}
+
+TX_PEAK = math.sqrt(8 * 50 * 1e-3)
+STEP = 5e-12
+# The tone runs from the operating point, settles for 20 ns and is read over 20 periods
+SETTLE = 20e-9
+PERIODS = 20
+WINDOW = PERIODS / FREQUENCY
+STOP = SETTLE + WINDOW
+MODES = {"active": True, "pd": False}
+PAIRS = {"vgd": ("gate", "drain"), "vgs": ("gate", "source"), "vds": ("drain", "source")}
+FIGURES = ("vgd", "vgs", "vds", "vjunction")
+
+
+class NetlistError(ValueError):
+    """A netlist that the bench cannot read to the last device."""
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    elements: tuple
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    cell: str
+    polarity: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class Reading:
+    figure: str
+    value: float
+    device: str
+    terminals: str
+
+
+# Netlist reading
+def _tokens(line):
+    line = re.sub(r"\s*=\s*", "=", line)
+    return re.findall(r"(?:[^\s{]|\{[^}]*\})+", line)
+
+
+def _logical_lines(text, source):
+    """Lines with continuations joined and comments dropped, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{source}:{number}: continuation without a line to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def read_subcircuits(text, source="netlist"):
+    """Every .subckt in a netlist text, by lower-case name."""
+    subcircuits = {}
+    current = None
+    for number, line in _logical_lines(text, source):
+        words = _tokens(line)
+        keyword = words[0]
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{source}:{number}: .subckt inside {current[0]}")
+            if len(words) < 2:
+                raise NetlistError(f"{source}:{number}: .subckt without a name")
+            ports = tuple(word for word in words[2:] if "=" not in word and word != "params:")
+            current = (words[1], ports, [], number)
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{source}:{number}: .ends without .subckt")
+            name, ports, elements, _ = current
+            if name in subcircuits:
+                raise NetlistError(f"{source}:{number}: subcircuit {name} defined twice")
+            subcircuits[name] = Subcircuit(name, ports, tuple(elements))
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[2].append((f"{source}:{number}", words))
+    if current is not None:
+        raise NetlistError(f"{source}:{current[3]}: subcircuit {current[0]} has no .ends")
+    return subcircuits
+
+
+def _instance(words, where):
+    """Name, nodes and model of an X line."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: instance line without nodes and model: {' '.join(words)}")
+    return words[0], positional[:-1], positional[-1]
+
+
+def _net(local, path, scope, subcircuit):
+    if local in GROUND:
+        return "0"
+    if local in subcircuit.ports:
+        return scope[local]
+    return f"{path}.{local}" if path else local
+
+
+def _descend(subcircuits, subcircuit, path, scope, cell, devices, found, depth):
+    """Collect the MOS below one subcircuit instance.
+
+    The cell is empty above the checked blocks and names the block once the walk is inside one.
+    """
+    if depth > 20:
+        raise NetlistError(f"{path}: hierarchy deeper than 20 levels")
+    for where, words in subcircuit.elements:
+        letter = words[0][0]
+        mentions_mos = any(MOS.fullmatch(word) for word in words)
+        if letter != "x":
+            if cell and (mentions_mos or letter == "m"):
+                raise NetlistError(f"{where}: MOS line that is not a kit instance: {' '.join(words)}")
+            continue
+        name, nodes, model = _instance(words, where)
+        nets = [_net(node, path, scope, subcircuit) for node in nodes]
+        child_path = f"{path}.{name}" if path else name
+        match = MOS.fullmatch(model)
+        if match:
+            if not cell:
+                continue
+            if len(nets) != 4:
+                raise NetlistError(f"{where}: {model} with {len(nets)} nodes, not 4: {' '.join(words)}")
+            polarity = 1 if match.group(1) == "n" else -1
+            devices.append(Device(child_path, cell, polarity, *nets))
+        elif model in subcircuits:
+            child = subcircuits[model]
+            if len(child.ports) != len(nets):
+                raise NetlistError(f"{where}: {len(nets)} nodes on {model}, which has {len(child.ports)} ports")
+            inner = cell or (model if model in CELLS else "")
+            if model in CELLS:
+                found.append(model)
+            _descend(subcircuits, child, child_path, dict(zip(child.ports, nets)), inner, devices, found, depth + 1)
+        elif cell and not model.startswith(KIT):
+            raise NetlistError(f"{where}: instance of {model}, which no file defines: {' '.join(words)}")
+        elif cell and mentions_mos:
+            raise NetlistError(f"{where}: unreadable MOS line: {' '.join(words)}")
+
+
+def find_devices(subcircuits, top_line):
+    """Every 1.8 V MOS inside the checked blocks below the testbench's top instance line."""
+    top = Subcircuit("top", (), (("testbench", _tokens(top_line.lower())),))
+    devices, found = [], []
+    _descend(subcircuits, top, "", {}, "", devices, found, 0)
+    for cell in CELLS:
+        if cell not in found:
+            raise NetlistError(f"no instance of {cell} below the top level")
+        if not any(device.cell == cell for device in devices):
+            raise NetlistError(f"no 1.8 V MOS found in {cell}")
+    return devices
+
+
+def read_hierarchy(netlist):
+    """Subcircuits of the cells' netlist and of the levels above them."""
+    subcircuits = {}
+    for path in [Path(netlist)] + [ROOT / level for level in UPPER_LEVELS]:
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise NetlistError(f"cannot read {path} ({error.strerror})") from error
+        for name, subcircuit in read_subcircuits(text, path.name).items():
+            if name in subcircuits:
+                raise NetlistError(f"subcircuit {name} defined in {path} and before it")
+            subcircuits[name] = subcircuit
+    for cell in CELLS:
+        if cell not in subcircuits:
+            raise NetlistError(f"no subcircuit {cell} in {netlist}")
+    return subcircuits
+
+
+# Measurement
+def device_stress(device, t, voltages, start, stop):
+    """Largest terminal-pair magnitudes, reverse junction voltage and forward junction voltage."""
+    def node(net):
+        if net == "0":
+            return np.zeros_like(t)
+        if net not in voltages:
+            raise ValueError(f"no voltage of {net}, which {device.name} needs")
+        return np.asarray(voltages[net], dtype=float)
+
+    terminal = {"drain": node(device.drain), "gate": node(device.gate), "source": node(device.source),
+                "bulk": node(device.bulk)}
+    readings = []
+    for figure, (first, second) in PAIRS.items():
+        low, high = measure.extremes(t, terminal[first] - terminal[second], start, stop)
+        readings.append(Reading(figure, max(high, -low), device.name, f"{first}-{second}"))
+
+    # Reverse junction voltage is positive, for NMOS and PMOS alike
+    reverse, forward = [], []
+    for side in ("drain", "source"):
+        low, high = measure.extremes(t, device.polarity * (terminal[side] - terminal["bulk"]), start, stop)
+        reverse.append(Reading("vjunction", high, device.name, f"{side}-bulk"))
+        forward.append(Reading("vforward", -low, device.name, f"{side}-bulk"))
+    readings.append(max(reverse, key=lambda reading: reading.value))
+    readings.append(max(forward, key=lambda reading: reading.value))
+    return readings
+
+
+def worst(readings):
+    """The largest reading of each figure, the first one on a tie."""
+    chosen = {}
+    for reading in readings:
+        if reading.figure not in chosen or reading.value > chosen[reading.figure].value:
+            chosen[reading.figure] = reading
+    return chosen
+
+
+# Transient run
+def transient_body(vdd, enabled, nets):
+    level = vdd if enabled else 0.0
+    saved = sorted(set(nets) - {"0"})
+    lines = [
+        "* TX tone at 0 dBm available, antenna quiet",
+        f"Vtx txs 0 dc 0 sin(0 {TX_PEAK:.5f} {FREQUENCY:.4e})",
+        "Vant ants 0 dc 0",
+        "* Enables through 1 kohm",
+        f"Vbias_en sbias_en 0 dc {level}",
+        "Rbias_en sbias_en bias_en 1k",
+        f"Vlna_en slna_en 0 dc {level}",
+        "Rlna_en slna_en lna_en 1k",
+        ".option method=gear",
+        ".control",
+    ]
+    lines += [f"save {' '.join(saved[first:first + 8])}" for first in range(0, len(saved), 8)]
+    lines += [
+        f"tran {STEP:.1e} {STOP:.4e} 0 {STEP:.1e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata stress.txt all",
+        ".endc",
+    ]
+    return lines, saved
+
+
+def run_mode(settings, code, vdd, enabled, devices, folder):
+    """One transient, with the table of every saved net."""
+    nets = {net for device in devices for net in device.nets()} | {"vdd", "vss"}
+    body, saved = transient_body(vdd, enabled, nets)
+    text = deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], code, vdd, body, "kelbal stress")
+    output = run_batch(text, folder, name="stress")
+    if "transient op" in output.lower():
+        raise SimulationError(f"no DC operating point in {folder}, only a transient one")
+    return measure.read_table(folder / "stress.txt", saved)
+
+
+def readings_over(table, devices, start, stop):
+    readings = []
+    for device in devices:
+        readings += device_stress(device, table["time"], table, start, stop)
+    return readings
+
+
+def write_readings(path, readings, devices):
+    """Every device's figures in one table, highest first."""
+    cells = {device.name: device.cell for device in devices}
+    lines = ["device,cell,figure,volts,terminals"]
+    for reading in sorted(readings, key=lambda reading: -reading.value):
+        fields = (reading.device, cells[reading.device], reading.figure, f"{reading.value:.4f}", reading.terminals)
+        lines.append(",".join(fields))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def stress_mode(settings, code, vdd, mode, devices):
+    """Worst reading of each figure in one mode, and the chip supply's peak."""
+    folder = Path(settings["SIGNOFF_DIR"])
+    log(f"{mode}: {STOP * 1e9:.0f} ns of TX tone")
+    table = run_mode(settings, code, vdd, MODES[mode], devices, folder / mode)
+    readings = readings_over(table, devices, SETTLE, STOP)
+    write_readings(folder / f"stress_{mode}.csv", readings, devices)
+
+    # Log the highest readings
+    stresses = [reading for reading in readings if reading.figure in FIGURES]
+    stresses.sort(key=lambda reading: -reading.value)
+    for reading in stresses[:8]:
+        log(f"  {reading.device} {reading.terminals} {reading.value:.4f} V")
+
+    # Compare with the window before to show that the tone has settled
+    chosen = worst(readings)
+    earlier = worst(readings_over(table, devices, SETTLE - WINDOW, SETTLE))
+    drift = max(abs(chosen[figure].value - earlier[figure].value) for figure in FIGURES)
+    log(f"{mode}: worst figures moved {drift * 1e3:.1f} mV or less from the window before")
+    _, supply = measure.extremes(table["time"], table["vdd"] - table["vss"], SETTLE, STOP)
+    return chosen, supply
+
+
+def main():
+    started = time.process_time()
+    try:
+        settings = environment()
+        settings = {**settings, **{name: str(Path(settings[name]).resolve())
+                                   for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}}
+        vdd = float(settings["SIGNOFF_VDD"])
+        devices = find_devices(read_hierarchy(settings["SIGNOFF_NETLIST"]), instance())
+        counts = ", ".join(f"{cell} {sum(device.cell == cell for device in devices)}" for cell in CELLS)
+        log(f"{len(devices)} MOS checked: {counts}")
+
+        folder = Path(settings["SIGNOFF_DIR"]) / "trim"
+        front_end = FrontEnd(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder, vdd, START)
+        code = trim(front_end).code
+        log(f"code {code}")
+
+        results, supply = {}, {}
+        for mode in MODES:
+            results[mode], supply[mode] = stress_mode(settings, code, vdd, mode, devices)
+    except (SimulationError, SearchError, ValueError) as exc:
+        log(f"stress failed: {exc}")
+        return 1
+
+    # Report the figures and the device behind each
+    largest = None
+    for mode in MODES:
+        for figure in FIGURES:
+            reading = results[mode][figure]
+            print(f"{figure}_{mode}_v = {reading.value:.4f}")
+            log(f"{figure}_{mode}: {reading.device} {reading.terminals} {reading.value:.4f} V")
+            if largest is None or reading.value > largest[1].value:
+                largest = (mode, reading)
+    print(f"max_v = {largest[1].value:.4f}")
+    log(f"max: {largest[1].device} {largest[1].terminals} {largest[1].value:.4f} V ({largest[0]})")
+    forward = max((results[mode]["vforward"] for mode in MODES), key=lambda reading: reading.value)
+    print(f"vforward_v = {forward.value:.4f}")
+    log(f"vforward: {forward.device} {forward.terminals} {forward.value:.4f} V")
+    for mode in MODES:
+        print(f"vsupply_{mode}_v = {supply[mode]:.4f}")
+    print(f"devices = {len(devices)}")
+    print(f"code_rb = {code.rb}")
+    print(f"code_cb = {code.cb}")
+    print(f"code_ca = {code.ca}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = time.process_time() - started
+    log(f"stress bench took {own + children.ru_utime + children.ru_stime:.1f} s of CPU "
+        f"({own:.1f} s in this process)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
