@@ -16,12 +16,17 @@ XCport ant vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * impedance of the supply wire and downbonds, so the supply ring dies in ns
 XCdec vdd vdec sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40
 XRdec vdec vss vss sky130_fd_pr__res_high_po w=5.73 l=2 m=43
+* Undamped 18 pF beside it holds vdd to vss at 2 GHz, where the damped branch is
+* 4.3 ohm and the TX return current through the downbonds would ripple the rails
+XChf vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
 
 * Estimated wire loads
-* Pads and routing on the RF nodes, before extraction
+* Pads and routing outside the drawn core. The ANT pad and its run to the core take
+* 80 fF, and the BAL run from the coil to the core and the LNA 30 fF. The 20 fF each
+* once estimated inside balance_core now comes from its extraction.
 Cw_tx tx vss 100f
-Cw_ant ant vss 100f
-Cw_bal bal vss 50f
+Cw_ant ant vss 80f
+Cw_bal bal vss 30f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_iref iref vss 30f

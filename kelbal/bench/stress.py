@@ -13,6 +13,7 @@ import numpy as np
 from kelbal import measure
 from kelbal.bench.frontend import FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, deck, environment, instance, log
 from kelbal.bench.trim import START, trim
+from kelbal.netlist import NetlistError, Subcircuit, tokens, read_subcircuits
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import SearchError
 
@@ -32,17 +33,6 @@ STOP = SETTLE + WINDOW
 MODES = {"active": True, "pd": False}
 PAIRS = {"vgd": ("gate", "drain"), "vgs": ("gate", "source"), "vds": ("drain", "source")}
 FIGURES = ("vgd", "vgs", "vds", "vjunction")
-
-
-class NetlistError(ValueError):
-    """A netlist that the bench cannot read to the last device."""
-
-
-@dataclass(frozen=True)
-class Subcircuit:
-    name: str
-    ports: tuple
-    elements: tuple
 
 
 @dataclass(frozen=True)
@@ -65,57 +55,6 @@ class Reading:
     value: float
     device: str
     terminals: str
-
-
-# Netlist reading
-def _tokens(line):
-    line = re.sub(r"\s*=\s*", "=", line)
-    return re.findall(r"(?:[^\s{]|\{[^}]*\})+", line)
-
-
-def _logical_lines(text, source):
-    """Lines with continuations joined and comments dropped, each with its first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{source}:{number}: continuation without a line to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-            continue
-        lines.append((number, line))
-    return lines
-
-
-def read_subcircuits(text, source="netlist"):
-    """Every .subckt in a netlist text, by lower-case name."""
-    subcircuits = {}
-    current = None
-    for number, line in _logical_lines(text, source):
-        words = _tokens(line)
-        keyword = words[0]
-        if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{source}:{number}: .subckt inside {current[0]}")
-            if len(words) < 2:
-                raise NetlistError(f"{source}:{number}: .subckt without a name")
-            ports = tuple(word for word in words[2:] if "=" not in word and word != "params:")
-            current = (words[1], ports, [], number)
-        elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(f"{source}:{number}: .ends without .subckt")
-            name, ports, elements, _ = current
-            if name in subcircuits:
-                raise NetlistError(f"{source}:{number}: subcircuit {name} defined twice")
-            subcircuits[name] = Subcircuit(name, ports, tuple(elements))
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            current[2].append((f"{source}:{number}", words))
-    if current is not None:
-        raise NetlistError(f"{source}:{current[3]}: subcircuit {current[0]} has no .ends")
-    return subcircuits
 
 
 def _instance(words, where):
@@ -175,7 +114,7 @@ def _descend(subcircuits, subcircuit, path, scope, cell, devices, found, depth):
 
 def find_devices(subcircuits, top_line):
     """Every 1.8 V MOS inside the checked blocks below the testbench's top instance line."""
-    top = Subcircuit("top", (), (("testbench", _tokens(top_line.lower())),))
+    top = Subcircuit("top", (), (("testbench", tokens(top_line.lower())),))
     devices, found = [], []
     _descend(subcircuits, top, "", {}, "", devices, found, 0)
     for cell in CELLS:

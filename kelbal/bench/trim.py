@@ -8,10 +8,14 @@ import numpy as np
 
 from kelbal import measure
 from kelbal.bench.frontend import BAND, FREQUENCY, FrontEnd, environment, log
+from kelbal.netlist import NetlistError, net_capacitance, read_subcircuits
 from kelbal.ngspice import SimulationError
 from kelbal.trim import Code, SearchError, search
 
 START = Code(256, 8, 16)
+
+# Wiring inside balance_core that the top level once estimated, now from extraction
+CORE_WIRING = {"bal": (("rbal", "cbal"), 20e-15), "ant": (("cant",), 20e-15)}
 
 
 def insertion_loss_db(antenna_voltage):
@@ -23,6 +27,22 @@ def insertion_loss_db(antenna_voltage):
 
 def isolation_db(ant_gain, tx_gain):
     return 20 * np.log10(np.abs(ant_gain) / np.abs(tx_gain))
+
+
+def core_wiring(netlist):
+    """Extracted wiring capacitance on BAL and ANT inside the drawn core, in farads."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {netlist} ({error.strerror})") from error
+    subcircuits = read_subcircuits(text, "cells")
+    wiring = {}
+    for net, (cells, _) in CORE_WIRING.items():
+        missing = [cell for cell in cells if cell not in subcircuits]
+        if missing:
+            raise NetlistError(f"no subcircuit {', '.join(missing)} in {netlist}")
+        wiring[net] = sum(net_capacitance(subcircuits[cell], net) for cell in cells)
+    return wiring
 
 
 def trim(front_end):
@@ -44,9 +64,10 @@ def main():
     settings = environment()
     vdd = float(settings["SIGNOFF_VDD"])
     try:
+        wiring = core_wiring(settings["SIGNOFF_NETLIST"])
         front_end = FrontEnd(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"], vdd, START)
         result = trim(front_end)
-    except (SimulationError, SearchError) as exc:
+    except (SimulationError, SearchError, NetlistError) as exc:
         log(f"trim failed: {exc}")
         return 1
     code = result.code
@@ -72,6 +93,9 @@ def main():
     print(f"code_cb = {code.cb}")
     print(f"code_ca = {code.ca}")
     print(f"evaluations = {result.evaluations}")
+    for net, (_, estimate) in CORE_WIRING.items():
+        print(f"wire_{net}_ff = {wiring[net] * 1e15:.2f}")
+        print(f"wire_{net}_estimate_ff = {estimate * 1e15:.2f}")
     log(f"trim bench took {time.process_time() - started:.1f} s of CPU")
     return 0
 
