@@ -13,10 +13,13 @@ Vant ants 0 0
 Vclk clks 0 pulse(0 {vdd} 5n 200p 200p {0.5/26e6-200p} {1/26e6})
 Rclk clks clk 50
 
-* Release reset, wake at 0.3 us, then power down at 3.1 us for 2 us
+* Release reset, then wake at 150 ns
+* pd is the sum of the wake source and the sleep pulse, which the second run moves
+* to 1.25 us so that the front end powers down from the active state.
 Vrst rsts 0 pwl(0 0 100n 0 100.2n {vdd})
 Rrst rsts rst_n 1k
-Vpd pds 0 pwl(0 {vdd} 300n {vdd} 300.2n 0 3100n 0 3100.2n {vdd})
+Vwake pds sleeps pwl(0 {vdd} 150n {vdd} 150.2n 0)
+Vsleep sleeps 0 pulse(0 {vdd} 1 200p 200p 1 2)
 Rpd pds pd 1k
 
 * Set the balance codes to mid scale (R_BAL 256, C_BAL 16, C_ANT 16) through 1 kohm
@@ -49,18 +52,23 @@ Xdut tx ant outp outn vdd vss bias_en lna_en
 * Load ready with its estimated wire to the radio's logic
 Cw_ready ready vss 20f
 
-* Save the probes and run
-* The step is held to 0.25 ns, because at 1 ns the period averages of the active
-* current wander by 0.1 uA, as large as the ring that they must show.
 .save v(pd) v(bias_en) v(ready) i(vsupply)
-.tran 0.25n 5.1u
 
 .control
-run
-
-* Write the waveforms for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata supply.txt v(pd) v(bias_en) v(ready) i(vsupply)
+
+* Run the active current with the step held to 0.25 ns, because at 1 ns the period
+* averages of 8 mA wander by 0.1 uA, as large as the ring that they must show
+tran 0.25n 2.2u
+wrdata supply_active.txt v(pd) v(bias_en) v(ready) i(vsupply)
+destroy all
+
+* Power down at 1.25 us, after ready, and hold pd high for 2.05 us. At about 1 uA
+* the 1 ns step leaves the averages well under the ring limit.
+let high = @vsupply[dc]
+alter @vsleep[pulse] = [ 0 $&high 1.25u 200p 200p 10u 20u ]
+tran 1n 3.3u
+wrdata supply_pd.txt v(pd) v(bias_en) v(ready) i(vsupply)
 .endc
 .end

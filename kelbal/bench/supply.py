@@ -29,34 +29,50 @@ def window(t, current, start):
     return average, ring
 
 
-def figures(path):
-    """Return the active current in mA, the power-down current in uA and both rings in uA."""
+def _record(path):
     table = read_table(path, ["v(pd)", "v(bias_en)", "v(ready)", "i(vsupply)"])
-    t, pd = table["time"], table["v(pd)"]
-    current = -table["i(vsupply)"]
-    high = pd[0]
+    high = table["v(pd)"][0]
     if high <= 0:
-        raise ValueError(f"pd starts at {high:.3g} V, not high")
+        raise ValueError(f"{path.name}: pd starts at {high:.3g} V, not high")
+    return table, high
+
+
+def active_figures(path):
+    """Return the active current in mA and its ring in uA, over the last whole periods of the run."""
+    table, high = _record(path)
+    t, pd = table["time"], table["v(pd)"]
     wake = crossing(t, pd, high / 2, rising=False)
-    sleep = crossing(t, pd, high / 2, rising=True, after=wake)
-
-    # Active: the whole periods before pd rises, all after ready
-    active_start = sleep - PERIODS * PERIOD
+    start = t[-1] - PERIODS * PERIOD
     ready = crossing(t, table["v(ready)"], high / 2, rising=True, after=wake)
-    if ready > active_start:
+    if ready > start:
         raise ValueError(f"ready rose at {ready * 1e9:.1f} ns, inside the active window")
-    active, active_ring = window(t, current, active_start)
+    if np.any(pd[t >= start] > high / 2):
+        raise ValueError("pd is high in the active window")
+    active, ring = window(t, -table["i(vsupply)"], start)
+    return {"ring_active_ua": ring * 1e6, "idd_active_ma": active * 1e3}
 
-    # Power-down: the last whole periods of at least 2 us with pd high
+
+def powerdown_figures(path):
+    """Return the power-down current and its ring in uA, over the last whole periods of the run."""
+    table, high = _record(path)
+    t, pd = table["time"], table["v(pd)"]
+    wake = crossing(t, pd, high / 2, rising=False)
+    ready = crossing(t, table["v(ready)"], high / 2, rising=True, after=wake)
+    sleep = crossing(t, pd, high / 2, rising=True, after=ready)
     if t[-1] - sleep < POWER_DOWN_S * 0.999:
         raise ValueError(f"pd is high for {(t[-1] - sleep) * 1e6:.3f} us, not {POWER_DOWN_S * 1e6:g} us")
-    off_start = t[-1] - PERIODS * PERIOD
-    if np.any(table["v(bias_en)"][t >= off_start] > high / 2):
+    start = t[-1] - PERIODS * PERIOD
+    if np.any(table["v(bias_en)"][t >= start] > high / 2):
         raise ValueError("bias_en is still high in the power-down window")
-    off, off_ring = window(t, current, off_start)
+    off, ring = window(t, -table["i(vsupply)"], start)
+    return {"ring_ua": ring * 1e6, "idd_pd_ua": off * 1e6}
 
-    return {"ring_active_ua": active_ring * 1e6, "idd_active_ma": active * 1e3,
-            "ring_ua": off_ring * 1e6, "idd_pd_ua": off * 1e6}
+
+def figures(folder):
+    """Return both currents and both rings from the two runs of the supply bench."""
+    values = active_figures(Path(folder) / "supply_active.txt")
+    values.update(powerdown_figures(Path(folder) / "supply_pd.txt"))
+    return values
 
 
 def main():
@@ -64,9 +80,9 @@ def main():
     if not folder:
         print("supply: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    print(f"supply: reading {folder}/supply.txt")
+    print(f"supply: reading supply_active.txt and supply_pd.txt in {folder}")
     try:
-        values = figures(Path(folder) / "supply.txt")
+        values = figures(folder)
     except ValueError as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
