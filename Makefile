@@ -1,15 +1,16 @@
 # Kelbal build
 
-.PHONY: all setup seq test check signoff clean
+.PHONY: all setup seq layout test check signoff clean
 
 SEQ_DIR := build/wake_seq
+LAYOUT_DIR := build/layout
 VENV := build/venv
 
 # Put the project's Python first, for the tests and for signoff's bench commands
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-all: seq
+all: seq layout
 
 # Install the system and Python packages
 setup:
@@ -28,6 +29,14 @@ $(SEQ_DIR)/wake_seq.json: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 
 $(SEQ_DIR)/wake_seq.spice: $(SEQ_DIR)/wake_seq.json kelbal/gates.py
 	python3 -m kelbal.gates $< $@
+
+# Balance core GDS, one file for each array and one for the core
+LAYOUT_GDS := $(addprefix $(LAYOUT_DIR)/,rbal.gds cbal.gds cant.gds balance_core.gds)
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/balance_core.py spice/rbal.spice spice/cbal.spice spice/cant.spice
+	python3 layout/balance_core.py $(LAYOUT_DIR)
 
 # Python tests
 test: all

@@ -50,7 +50,7 @@ XGn4 gate4 deselect4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XGp4 gate4 deselect4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 5, 2 kohm
-XR5 bal drain5 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ bit conductance at 2 GHz with its switch, head under 35%
+XR5 bal drain5 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ bit conductance at 2 GHz with its switch, head under 35%; the unit of bits 5 to 8
 XS5 drain5 gate5 vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=2 ad=0.5655 as=1.131 pd=4.48 ps=8.96 $ Ron 202 ohm, a tenth of the bit
 XDn5 deselect5 rb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp5 deselect5 rb5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -58,7 +58,8 @@ XGn5 gate5 deselect5 vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 nf=1 ad=0.226
 XGp5 gate5 deselect5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 6, 1 kohm
-XR6 bal drain6 vss sky130_fd_pr__res_high_po w=1.41 l=2.68 $ bit conductance at 2 GHz with its switch, head under 35%
+XR6_0 bal drain6 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 1 of 2, bit 5's resistor, so the bit weights match
+XR6_1 bal drain6 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 2 of 2, bit 5's resistor, so the bit weights match
 XS6 drain6 gate6 vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 nf=4 ad=1.131 as=1.696 pd=8.96 ps=13.44 $ Ron 101 ohm, a tenth of the bit
 XDn6 deselect6 rb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp6 deselect6 rb6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -66,7 +67,10 @@ XGn6 gate6 deselect6 vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 nf=1 ad=0.452
 XGp6 gate6 deselect6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 7, 500 ohm
-XR7 bal drain7 vss sky130_fd_pr__res_high_po w=2.85 l=2.67 $ bit conductance at 2 GHz with its switch, head under 35%
+XR7_0 bal drain7 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 1 of 4, bit 5's resistor, so the bit weights match
+XR7_1 bal drain7 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 2 of 4, bit 5's resistor, so the bit weights match
+XR7_2 bal drain7 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 3 of 4, bit 5's resistor, so the bit weights match
+XR7_3 bal drain7 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 4 of 4, bit 5's resistor, so the bit weights match
 XS7 drain7 gate7 vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 nf=8 ad=2.262 as=2.827 pd=17.92 ps=22.4 $ Ron 50.4 ohm, a tenth of the bit
 XDn7 deselect7 rb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp7 deselect7 rb7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -74,7 +78,14 @@ XGn7 gate7 deselect7 vss vss sky130_fd_pr__nfet_01v8 w=3.12 l=0.15 nf=2 ad=0.452
 XGp7 gate7 deselect7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 8, 250 ohm
-XR8 bal drain8 vss sky130_fd_pr__res_high_po w=5.73 l=2.665 $ bit conductance at 2 GHz with its switch, head under 35%
+XR8_0 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 1 of 8, bit 5's resistor, so the bit weights match
+XR8_1 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 2 of 8, bit 5's resistor, so the bit weights match
+XR8_2 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 3 of 8, bit 5's resistor, so the bit weights match
+XR8_3 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 4 of 8, bit 5's resistor, so the bit weights match
+XR8_4 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 5 of 8, bit 5's resistor, so the bit weights match
+XR8_5 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 6 of 8, bit 5's resistor, so the bit weights match
+XR8_6 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 7 of 8, bit 5's resistor, so the bit weights match
+XR8_7 bal drain8 vss sky130_fd_pr__res_high_po w=0.69 l=2.685 $ unit 8 of 8, bit 5's resistor, so the bit weights match
 XS8 drain8 gate8 vss vss sky130_fd_pr__nfet_01v8 w=31.2 l=0.15 nf=16 ad=4.524 as=5.09 pd=35.84 ps=40.32 $ Ron 25.2 ohm, a tenth of the bit
 XDn8 deselect8 rb8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp8 deselect8 rb8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
