@@ -1,6 +1,6 @@
 # Kelbal build
 
-.PHONY: all setup seq layout test check signoff clean
+.PHONY: all setup seq layout test check signoff crossings clean
 
 SEQ_DIR := build/wake_seq
 LAYOUT_DIR := build/layout
@@ -45,8 +45,14 @@ test: all
 # Build, test and sign off
 check: test signoff
 
+CONFIGS := signoff/rbal.toml signoff/cbal.toml signoff/cant.toml signoff/kelbal.toml
+
 signoff: all
-	signoff run signoff/kelbal.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Crossed-corner runs, outside CI
+crossings: all
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

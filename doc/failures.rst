@@ -101,3 +101,59 @@ Cause
 Fix
    The supply bench holds its step to 0.25 ns and takes the ring as half the
    peak-to-peak of the per-period averages over the averaging window.
+
+Open capacitor switches over the supply
+---------------------------------------
+
+Symptom
+   A 30 ns transient at ff_hot with the 0 dBm TX tone showed an open C_BAL switch's
+   drain at 2.16 V, above the 1.98 V top of the supply range, across a 1.8 V device.
+
+Cause
+   The first inverter held an open switch's drain at vdd through the 50 kohm bias
+   resistor, and the MIM unit carries about 0.86 of the coil end's 0.25 V swing onto
+   that drain.
+
+Fix
+   Each bit of C_BAL and C_ANT drives the bias resistor from a minimum NMOS follower on
+   the first inverter's output, so an open drain sits a threshold below vdd (1.36 V at
+   tt) and a closed switch turns its follower off. The stress bench shows every open
+   drain's junction reversed over the swing at all four corners.
+
+Wake-up envelope upset by clock edges
+-------------------------------------
+
+Symptom
+   The first wakeup run with an antenna tone read the tone's amplitude at the LNA output
+   over 2 ns windows. It wandered by 0.2% between windows, but jumped by 7% in the
+   windows that held ready's rising edge and by 6% in one that held a clock edge, so the
+   envelope never stayed within 1% and the bench failed at tt.
+
+Cause
+   Each logic edge kicks the chip's supply and ground, and a 2 ns window's DFT at
+   2 GHz picks up a large share of that broadband kick.
+
+Fix
+   The tone runs at 77 times the 26 MHz clock (2.002 GHz) and its amplitude is taken
+   over each whole clock period, so every window holds exactly one rising and one
+   falling clock edge and the kicks add the same to each. The envelope then settles
+   within 0.2% and gives 571 ns at tt, against 703 ns for the tail current.
+
+Supply bench on the critical path of CI
+---------------------------------------
+
+Symptom
+   The supply bench took about 16 minutes on one thread for its 5.1 us transient at a
+   0.25 ns step limit, the longest single run of the sign-off.
+
+Cause
+   One run held the 0.25 ns limit that only the active current needs through the
+   2 us of power-down as well. Most time points, though, come from the clock edges
+   rather than from the limit.
+
+Fix
+   Two runs in one deck: the active current over 2.2 us at 0.25 ns, and the power-down
+   current over 3.3 us at 1 ns, where 1 uA leaves the averages well under the ring
+   limit. At tt the bench took 13 min 42 s on one thread (15,169 and 20,586 time
+   points) against about 16 minutes, and gave 8.361 mA active, as before, and 0.661 uA
+   powered down.

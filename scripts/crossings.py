@@ -1,0 +1,102 @@
+"""Crossed corners: each block's shortest bench at the corners between the locked ones."""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "kelbal.toml"
+FOLDER = ROOT / "build" / "crossings"
+
+# Crossings that the supply and temperature ranges allow, beside the locked corners
+CORNERS = [
+    ("ff_low_hot", "ff", 1.62, 105, "low", "fast devices at the low supply, hot"),
+    ("ff_high_cold", "ff", 1.98, -40, "low", "fast devices at the high supply, cold"),
+    ("sf_cold", "sf", 1.62, -40, "typical", "slow NMOS, fast PMOS, low supply, cold"),
+    ("sf_hot", "sf", 1.62, 105, "typical", "slow NMOS, fast PMOS, low supply, hot"),
+    ("fs_cold", "fs", 1.62, -40, "typical", "fast NMOS, slow PMOS, low supply, cold"),
+    ("fs_hot", "fs", 1.62, 105, "typical", "fast NMOS, slow PMOS, low supply, hot"),
+    ("ff_hot_rc_high", "ff", 1.98, 105, "high", "fast devices with high resistors and capacitors"),
+    ("ss_cold_rc_low", "ss", 1.62, -40, "low", "slow devices with low resistors and capacitors"),
+    ("ss_hot_rc_low", "ss", 1.62, 105, "low", "slow devices with low resistors and capacitors, hot"),
+]
+
+# Shortest bench of each block
+BENCHES = [
+    ("rbal", "rbal"), ("cbal", "cbal"), ("cant", "cant"),
+    ("lna", "trim"), ("lna", "stability"), ("bias", "startup"), ("bias", "loops"),
+    ("stress", "stress"), ("wake-up", "wakeup"),
+]
+
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*:?\s*(.*)$")
+
+
+def corner_config(corner):
+    """A copy of the sign-off configuration with one crossed corner added."""
+    name, process, vdd, temp, rescap, _ = corner
+    lines = [CONFIG.read_text(), "", "[[corner]]", f'name = "{name}"', f'process = "{process}"',
+             f"vdd = {vdd}", f"temp = {temp}"]
+    if rescap != "typical":
+        lines += [f'res = "{rescap}"', f'cap = "{rescap}"']
+    path = FOLDER / f"kelbal_x_{name}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(config, corner, bench):
+    """Run one bench at one corner and return its row lines, or the failure."""
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    rows = [match.groups() for match in map(ROW.match, output.splitlines()) if match]
+    if done.returncode != 0 or not rows:
+        last = output.strip().splitlines()[-1:] or ["no output"]
+        rows.append(("(bench)", "failed", last[0]))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--corner", action="append", help="only these corners")
+    options = parser.parse_args()
+
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    corners = [corner for corner in CORNERS if not options.corner or corner[0] in options.corner]
+    benches = [bench for bench in BENCHES if not options.bench or bench[1] in options.bench]
+    configs = {corner[0]: corner_config(corner) for corner in corners}
+
+    # Run each bench at each crossing, one worker a corner at a time
+    jobs = [(corner[0], block, bench) for corner in corners for block, bench in benches]
+    print(f"crossings: {len(jobs)} runs on {options.workers} workers", flush=True)
+
+    def job(item):
+        corner, block, bench = item
+        rows = run(configs[corner], corner, bench)
+        print(f"  {corner} {bench}: " + ", ".join(f"{row} {verdict}" for row, verdict, _ in rows), flush=True)
+        return corner, block, bench, rows
+
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
+        results = list(pool.map(job, jobs))
+
+    # Write the table
+    lines = ["Crossed-corner runs, made by scripts/crossings.py from `signoff sim` on the netlists",
+             "of signoff/kelbal.toml (extracted where a block is drawn).", "",
+             "| Corner | Block | Bench | Row | Verdict | Figure |", "|---|---|---|---|---|---|"]
+    misses = 0
+    for corner, block, bench, rows in results:
+        for row, verdict, figure in rows:
+            misses += verdict != "met"
+            lines.append(f"| {corner} | {block} | {bench} | {row} | {verdict} | {figure} |")
+    table = FOLDER / "crossings.md"
+    table.write_text("\n".join(lines) + "\n")
+    print(f"crossings: {misses} rows not met; table in {table.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
