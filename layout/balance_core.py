@@ -523,7 +523,8 @@ def build_rbal(library, spice):
 
 
 # MIM arrays. Drain wires are narrow and far apart, since their capacitance adds to
-# the open switch's and raises the array's code-0 value.
+# the open switch's and raises the array's code-0 value. For the same reason the
+# array is placed at the left, next to the drain spines, rather than centred.
 TRACK_PITCH = 0.7
 TRACK_HALF = 0.1
 SPINE_PITCH = 1.0
@@ -573,10 +574,10 @@ def centroid_order(rows, columns, counts):
 class MimArray:
     """Unit MIM capacitors in rows and columns with a ring of dummies.
 
-    The top plates (metal 4) of the working units join vertical stripes in the gaps
-    between columns, which end on the RF bus above. Each bottom plate drops to a metal
-    2 track of its own net in the gap under its row, and the tracks end on metal 1
-    spines to the left of the array.
+    The top plates (metal 4) of the working units join vertical stripes in every other
+    gap between columns, each shared by the two columns beside it, which end on the RF
+    bus above. Each bottom plate drops to a metal 2 track of its own net in the gap
+    under its row, and the tracks end on metal 1 spines to the left of the array.
     """
 
     def __init__(self, cell, x0, y0, size, inner_rows, inner_columns, counts, spine_x):
@@ -615,7 +616,7 @@ class MimArray:
         # Join the top plates to the RF bus
         top_row = self.y0 + (rows - 1) * self.pitch_y
         self.bus = (snap(top_row + size + 0.8), snap(top_row + size + 2.8))
-        for column in range(1, columns - 1):
+        for column in range(1, columns - 1, 2):
             left = self.x0 + column * self.pitch_x + size + 0.5
             rect(cell, "m4", left, self.y0 + self.pitch_y, left + 0.6, self.bus[0])
         self.x1 = snap(self.x0 + (columns - 1) * self.pitch_x + size + 0.14)
@@ -655,8 +656,10 @@ class MimArray:
             tie_x = snap(x + size / 2 + 0.3)
             via3(cell, tie_x, contact_y)
             rect(cell, "m4", tie_x - 0.19, contact_y, tie_x + 0.19, y + 0.3)
-        else:
+        elif column % 2:
             rect(cell, "m4", x + size - 0.3, y + size / 2 - 0.4, x + size + 1.1, y + size / 2 + 0.4)
+        else:
+            rect(cell, "m4", x - 1.1, y + size / 2 - 0.4, x + 0.3, y + size / 2 + 0.4)
 
 
 class StackedSwitch:
@@ -763,10 +766,7 @@ def build_capacitor_array(library, spice, name, rf, code, size, inner, most):
     for bit in bits:
         band[bit] = snap(column_top + 1.8 + bit * SPINE_PITCH)
     array_floor = snap(band[4] + 1.2)
-    array_columns = inner[1] + 2
-    pitch_x = snap(size + 1.6)
-    array_width = (array_columns - 1) * pitch_x + size
-    array_x = snap(max(spine_x[0] + 2.0, (width - array_width) / 2))
+    array_x = snap(spine_x[0] + 2.0)
     array = MimArray(cell, array_x, array_floor, size, inner[0], inner[1], counts, spine_x)
     for net, y in band.items():
         top = array.spine_top[net]

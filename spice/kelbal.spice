@@ -11,6 +11,9 @@ Xbias vdd vss bias_en iref bias
 * The LNA inputs and the array switches load both coil ends, and the ANT end
 * must carry k = 1.5 times the BAL end's capacitance
 XCport ant vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Fixed part of C_ANT, 80 fF, moved out of the drawn array because its units and
+* wiring already give the array 0.1 pF at code 0
+XCfix ant vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 m=4 mult=4
 
 * Supply decoupling, 72 pF of MIM damped near the 4.3 ohm characteristic
 * impedance of the supply wire and downbonds, so the supply ring dies in ns

@@ -10,7 +10,7 @@ XRbase0 bal vss vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ 220 ohm, two in par
 XRbase1 bal vss vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ 220 ohm, two in parallel make the 110 ohm base
 
 * Bit 0, 64 kohm
-XR0 bal drain0 vss sky130_fd_pr__res_high_po w=0.35 l=41.965 $ bit conductance at 2 GHz with its switch, head under 35%
+XR0 bal drain0 vss sky130_fd_pr__res_high_po w=0.35 l=36.46 $ bit conductance at 2 GHz with its switch and drain wiring as drawn, head under 35%
 XS0 drain0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, Ron 2.32 kohm
 XDn0 deselect0 rb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp0 deselect0 rb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -18,7 +18,7 @@ XGn0 gate0 deselect0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XGp0 gate0 deselect0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 1, 32 kohm
-XR1 bal drain1 vss sky130_fd_pr__res_high_po w=0.35 l=25.985 $ bit conductance at 2 GHz with its switch, head under 35%
+XR1 bal drain1 vss sky130_fd_pr__res_high_po w=0.35 l=23.59 $ bit conductance at 2 GHz with its switch and drain wiring as drawn, head under 35%
 XS1 drain1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, Ron 2.32 kohm
 XDn1 deselect1 rb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp1 deselect1 rb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -26,7 +26,7 @@ XGn1 gate1 deselect1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XGp1 gate1 deselect1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 2, 16 kohm
-XR2 bal drain2 vss sky130_fd_pr__res_high_po w=0.35 l=13.145 $ bit conductance at 2 GHz with its switch, head under 35%
+XR2 bal drain2 vss sky130_fd_pr__res_high_po w=0.35 l=12.64 $ bit conductance at 2 GHz with its switch and drain wiring as drawn, head under 35%
 XS2 drain2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ Ron 1.58 kohm, a tenth of the bit
 XDn2 deselect2 rb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp2 deselect2 rb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -34,7 +34,7 @@ XGn2 gate2 deselect2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XGp2 gate2 deselect2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 3, 8 kohm
-XR3 bal drain3 vss sky130_fd_pr__res_high_po w=0.35 l=6.165 $ bit conductance at 2 GHz with its switch, head under 35%
+XR3 bal drain3 vss sky130_fd_pr__res_high_po w=0.35 l=6.08 $ bit conductance at 2 GHz with its switch and drain wiring as drawn, head under 35%
 XS3 drain3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron 821 ohm, a tenth of the bit
 XDn3 deselect3 rb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp3 deselect3 rb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -42,7 +42,7 @@ XGn3 gate3 deselect3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XGp3 gate3 deselect3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 4, 4 kohm
-XR4 bal drain4 vss sky130_fd_pr__res_high_po w=0.35 l=2.615 $ bit conductance at 2 GHz with its switch, head under 35%
+XR4 bal drain4 vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ bit conductance at 2 GHz with its switch and drain wiring as drawn, head under 35%
 XS4 drain4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ Ron 403 ohm, a tenth of the bit
 XDn4 deselect4 rb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp4 deselect4 rb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
