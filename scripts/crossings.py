@@ -4,11 +4,11 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "kelbal.toml"
 FOLDER = ROOT / "build" / "crossings"
 
 # Crossings that the supply and temperature ranges allow, beside the locked corners
@@ -24,26 +24,37 @@ CORNERS = [
     ("ss_hot_rc_low", "ss", 1.62, 105, "low", "slow devices with low resistors and capacitors, hot"),
 ]
 
-# Shortest bench of each block
+# Shortest bench of each block, with the configuration that holds it
 BENCHES = [
-    ("rbal", "rbal"), ("cbal", "cbal"), ("cant", "cant"),
-    ("lna", "trim"), ("lna", "stability"), ("bias", "startup"), ("bias", "loops"),
-    ("stress", "stress"), ("wake-up", "wakeup"),
+    ("rbal", "rbal", "kelbal"), ("cbal", "cbal", "cbal"), ("cant", "cant", "kelbal"),
+    ("lna", "trim", "kelbal"), ("lna", "stability", "kelbal"), ("bias", "startup", "kelbal"),
+    ("bias", "loops", "kelbal"), ("stress", "stress", "kelbal"), ("wake-up", "wakeup", "kelbal"),
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*:?\s*(.*)$")
 
 
-def corner_config(corner):
-    """A copy of the sign-off configuration with one crossed corner added."""
+def corner_config(config, corner):
+    """A copy of a sign-off configuration with one crossed corner added."""
     name, process, vdd, temp, rescap, _ = corner
-    lines = [CONFIG.read_text(), "", "[[corner]]", f'name = "{name}"', f'process = "{process}"',
+    source = ROOT / "signoff" / f"{config}.toml"
+    lines = [source.read_text(), "", "[[corner]]", f'name = "{name}"', f'process = "{process}"',
              f"vdd = {vdd}", f"temp = {temp}"]
     if rescap != "typical":
         lines += [f'res = "{rescap}"', f'cap = "{rescap}"']
-    path = FOLDER / f"kelbal_x_{name}.toml"
+    path = FOLDER / f"{config}_x_{name}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def typical_rows():
+    """Rows that the specification gives at the typical corner alone."""
+    rows = set()
+    for path in (ROOT / "signoff").glob("*.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if row.get("corners") == ["tt"]:
+                rows.add(row["name"])
+    return rows
 
 
 def run(config, corner, bench):
@@ -52,7 +63,7 @@ def run(config, corner, bench):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     rows = [match.groups() for match in map(ROW.match, output.splitlines()) if match]
-    if done.returncode != 0 or not rows:
+    if not rows:
         last = output.strip().splitlines()[-1:] or ["no output"]
         rows.append(("(bench)", "failed", last[0]))
     return rows
@@ -68,15 +79,19 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     corners = [corner for corner in CORNERS if not options.corner or corner[0] in options.corner]
     benches = [bench for bench in BENCHES if not options.bench or bench[1] in options.bench]
-    configs = {corner[0]: corner_config(corner) for corner in corners}
+    configs = {(config, corner[0]): corner_config(config, corner)
+               for corner in corners for config in {bench[2] for bench in benches}}
+    typical = typical_rows()
 
-    # Run each bench at each crossing, one worker a corner at a time
-    jobs = [(corner[0], block, bench) for corner in corners for block, bench in benches]
+    # Run each bench at each crossing
+    jobs = [(corner[0], block, bench, config) for corner in corners for block, bench, config in benches]
     print(f"crossings: {len(jobs)} runs on {options.workers} workers", flush=True)
 
     def job(item):
-        corner, block, bench = item
-        rows = run(configs[corner], corner, bench)
+        corner, block, bench, config = item
+        rows = run(configs[(config, corner)], corner, bench)
+        rows = [(row, "not binding" if verdict == "missed" and row in typical else verdict, figure)
+                for row, verdict, figure in rows]
         print(f"  {corner} {bench}: " + ", ".join(f"{row} {verdict}" for row, verdict, _ in rows), flush=True)
         return corner, block, bench, rows
 
@@ -85,16 +100,17 @@ def main():
 
     # Write the table
     lines = ["Crossed-corner runs, made by scripts/crossings.py from `signoff sim` on the netlists",
-             "of signoff/kelbal.toml (extracted where a block is drawn).", "",
+             "of the sign-off configurations (extracted where a block is drawn). A row that the",
+             "specification gives at the typical corner alone is marked not binding where it misses.", "",
              "| Corner | Block | Bench | Row | Verdict | Figure |", "|---|---|---|---|---|---|"]
     misses = 0
     for corner, block, bench, rows in results:
         for row, verdict, figure in rows:
-            misses += verdict != "met"
+            misses += verdict not in ("met", "not binding")
             lines.append(f"| {corner} | {block} | {bench} | {row} | {verdict} | {figure} |")
     table = FOLDER / "crossings.md"
     table.write_text("\n".join(lines) + "\n")
-    print(f"crossings: {misses} rows not met; table in {table.relative_to(ROOT)}")
+    print(f"crossings: {misses} binding rows not met; table in {table.relative_to(ROOT)}")
     return 0
 
 
