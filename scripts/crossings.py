@@ -98,17 +98,18 @@ def main():
     with ThreadPoolExecutor(max_workers=options.workers) as pool:
         results = list(pool.map(job, jobs))
 
-    # Write the table
-    lines = ["Crossed-corner runs, made by scripts/crossings.py from `signoff sim` on the netlists",
-             "of the sign-off configurations (extracted where a block is drawn). A row that the",
-             "specification gives at the typical corner alone is marked not binding where it misses.", "",
-             "| Corner | Block | Bench | Row | Verdict | Figure |", "|---|---|---|---|---|---|"]
+    # Write the table as reStructuredText
+    lines = [".. Written by scripts/crossings.py from `signoff sim` runs. A row that the",
+             "   specification gives at the typical corner alone is marked not binding where it misses.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Block", "     - Bench", "     - Row", "     - Verdict", "     - Figure"]
     misses = 0
     for corner, block, bench, rows in results:
         for row, verdict, figure in rows:
             misses += verdict not in ("met", "not binding")
-            lines.append(f"| {corner} | {block} | {bench} | {row} | {verdict} | {figure} |")
-    table = FOLDER / "crossings.md"
+            lines += [f"   * - {corner}", f"     - {block}", f"     - {bench}", f"     - {row}", f"     - {verdict}",
+                      f"     - {figure}"]
+    table = FOLDER / "crossings.rst"
     table.write_text("\n".join(lines) + "\n")
     print(f"crossings: {misses} binding rows not met; table in {table.relative_to(ROOT)}")
     return 0

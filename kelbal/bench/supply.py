@@ -1,17 +1,32 @@
-"""Supply current, active and powered down, from the supply bench."""
+"""Supply bench: active and powered-down current of the front end woken by its sequencer."""
 
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from kelbal.bench.frontend import deck, environment, log
+from kelbal.bench.duplex import SEQUENCER
 from kelbal.measure import average_current, crossing, read_table, ring_amplitude
+from kelbal.ngspice import SimulationError, run_batch
+from kelbal.trim import Code
 
 PERIOD = 1 / 26e6
 PERIODS = 26
 POWER_DOWN_S = 2e-6
 RING_LIMIT_A = 0.1e-6
+
+# Mid-scale balance code
+CODE = Code(256, 16, 16)
+RESET_RELEASE = 100e-9
+WAKE = 150e-9
+SLEEP = 1.25e-6
+# Run lengths and step limits. At 1 ns the period averages of 8 mA wander by 0.1 uA,
+# as large as the ring that they must show, so the active run is held to 0.25 ns. At
+# about 1 uA the powered-down run can take 1 ns.
+RUNS = {"active": (2.2e-6, 0.25e-9), "pd": (3.3e-6, 1e-9)}
+COLUMNS = "v(pd) v(bias_en) v(ready) i(vsupply)"
 
 
 def period_averages(t, current, start):
@@ -75,15 +90,62 @@ def figures(folder):
     return values
 
 
+def body(vdd, mode):
+    """Sources, sequencer and transient of one run; the powered-down run sleeps after ready."""
+    stop, step = RUNS[mode]
+    high = PERIOD / 2 - 200e-12
+    pd = f"0 {vdd} {WAKE:.4e} {vdd} {WAKE + 200e-12:.4e} 0"
+    if mode == "pd":
+        pd += f" {SLEEP:.4e} 0 {SLEEP + 200e-12:.4e} {vdd}"
+    return [
+        f".include {SEQUENCER}",
+        "* TX and antenna quiet",
+        "Vtx txs 0 0",
+        "Vant ants 0 0",
+        "* Sequencer, clock at 26 MHz through 50 ohm with 200 ps edges",
+        "Xseq clk rst_n pd bias_en lna_en ready vdd vss wake_seq",
+        f"Vclk sclk 0 pulse(0 {vdd} 5n 200p 200p {high:.4e} {PERIOD:.6e})",
+        "Rclk sclk clk 50",
+        f"Vrst srst 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 200e-12:.4e} {vdd})",
+        "Rrst srst rst_n 1k",
+        f"Vpd spd 0 pwl({pd})",
+        "Rpd spd pd 1k",
+        "* Estimated wire from ready to the radio's logic",
+        "Cw_ready ready vss 20f",
+        f".save {COLUMNS}",
+        ".control",
+        f"tran {step:.3e} {stop:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata supply_{mode}.txt {COLUMNS}",
+        ".endc",
+    ]
+
+
+def simulate(settings, vdd, folder):
+    """Run the active and powered-down transients side by side, one thread each."""
+    if not SEQUENCER.exists():
+        raise SimulationError(f"no sequencer netlist {SEQUENCER} (run make seq)")
+
+    def run(mode):
+        text = deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], CODE, vdd, body(vdd, mode),
+                    f"kelbal supply {mode}")
+        run_batch(text, folder, name=f"supply_{mode}", timeout=3600)
+        return mode
+
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        for mode in pool.map(run, RUNS):
+            log(f"supply: {mode} run done")
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("supply: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    print(f"supply: reading supply_active.txt and supply_pd.txt in {folder}")
     try:
+        settings = environment()
+        folder = Path(settings["SIGNOFF_DIR"])
+        simulate(settings, float(settings["SIGNOFF_VDD"]), folder)
+        print(f"supply: reading supply_active.txt and supply_pd.txt in {folder}")
         values = figures(folder)
-    except ValueError as error:
+    except (SimulationError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
 
