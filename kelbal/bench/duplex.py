@@ -29,6 +29,7 @@ WINDOW = 40e-9
 # Time step while the tones run; the wake-up before them runs at up to 1 ns
 STEP = 40e-12
 COARSE = 1e-9
+TAIL = "v(xdut.xlna.tail)"
 
 
 def grid(start, stop):
@@ -62,11 +63,11 @@ def transient_body(vdd):
         "Rgrid grid 0 1k",
         ".option method=gear",
         ".control",
-        "save outp outn ready lna_en bias_en",
+        "save outp outn ready lna_en bias_en xdut.xlna.tail",
         f"tran {COARSE:.1e} {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata duplex.txt v(outp) v(outn) v(ready)",
+        f"wrdata duplex.txt v(outp) v(outn) v(ready) {TAIL}",
         ".endc",
     ]
 
@@ -87,7 +88,7 @@ def main():
             settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], code, vdd, transient_body(vdd), "kelbal duplex"
         )
         run_batch(text, folder / "duplex", name="duplex")
-        table = measure.read_table(folder / "duplex" / "duplex.txt", ["v(outp)", "v(outn)", "v(ready)"])
+        table = measure.read_table(folder / "duplex" / "duplex.txt", ["v(outp)", "v(outn)", "v(ready)", TAIL])
     except (SimulationError, SearchError, ValueError) as exc:
         log(f"duplex failed: {exc}")
         return 1
@@ -109,10 +110,20 @@ def main():
     except ValueError as exc:
         log(f"duplex failed: {exc}")
         return 1
+
+    # Read the tail sink's swing over the same window
+    window = (time_points >= start) & (time_points <= start + WINDOW)
+    if np.count_nonzero(window) < 2:
+        log("duplex failed: no tail samples in the tone window")
+        return 1
+    tail = table[TAIL][window]
+
     tx_gain = abs(tx_tone) / TX_PEAK
     ant_gain = abs(ant_tone) / ANT_PEAK
     print(f"isolation_db = {20 * math.log10(ant_gain / tx_gain):.3f}")
     print(f"ant_gain_db = {20 * math.log10(ant_gain):.3f}")
+    print(f"tail_min_v = {tail.min():.4f}")
+    print(f"tail_max_v = {tail.max():.4f}")
     print(f"ready_ns = {(rising - PD_FALL) * 1e9:.1f}")
     print(f"code_rb = {code.rb}")
     print(f"code_cb = {code.cb}")
