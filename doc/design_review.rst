@@ -112,3 +112,90 @@ case below.
        ahead of the clock gate.
      - Not built yet: the OpenROAD flow of wake_seq is on the pending list with this
        rule in its description
+
+Review of the first release
+---------------------------
+
+The first release was read as a designer reads it (netlists, decks, the wake-up
+waveforms at all four corners, an AC probe of the whole front end at tt), and the change
+of the LNA's gate coupling was given to a reviewer who had no part in it, with the
+specification, the plan and the circuit, to work cases by hand. That review found the
+low-frequency stability margin at tt sound and raised findings 13 to 15. The rest come
+from the reading and runs. The change of the gate coupling has now had that review, so
+it is no longer listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The trim search refused a valid null whenever its best code sat at an array end.
+       A bridge whose null needs C_ANT at 31, with R_BAL and C_BAL inside, reached a
+       bridge error of 7.5e-5 (82 dB) and still failed as "no null in range".
+     - high
+     - An end code is refused only when the null lies beyond the end: the error is more
+       than twice the quantisation floor (half an LSB of every array), or the linear
+       null of the end array lies more than one LSB past its span.
+     - tests/test_trim.py (nulls at C_ANT 31 and 0 with the other arrays inside, which
+       must pass and failed before the fix; nulls past each array's end, which must
+       still fail)
+   * - 13
+     - Open C_BAL and C_ANT switches held their drains at vdd, so the TX swing put about
+       2.2 V across them at ff_hot.
+     - medium
+     - Each bit's open drain is biased through its 50 kohm from an NMOS follower on the
+       first inverter's output, a threshold below vdd (about 1.4 V at ff_hot, 0.7 V at
+       ss_cold), so its junction stays reversed over the swing.
+     - stress bench and the device_stress row, every corner, active and powered down
+   * - 14
+     - Powered down with the TX on, the LNA gates sat at 0 V and followed the TX common
+       mode while the drains stayed at vdd, so gate to drain reached 2.21 V at ff_hot.
+     - medium
+     - A PMOS pull-up parks the gate bias line at vdd in power-down, a series PMOS
+       opens the level shift so that no current reaches the reference diode, and
+       0.98 pF on the bias line holds it still. The pair's gate to drain fell from
+       2.21 V to 0.24 V at ff_hot.
+     - stress bench (powered down); supply bench at ff_hot
+   * - 15
+     - At ss_cold the tail sink sat near 0.34 V under 0.2 V of TX common mode and went
+       into triode on every trough.
+     - low
+     - Confirmed at ss_cold: the tail swung from 0.158 to 0.495 V over the tone window.
+       Part of the level shift now sits in a narrow series PMOS whose resistance rises
+       at cold, where the reference current is lowest, so the tail swings from 0.244 to
+       0.598 V and duplex isolation rose from 54.5 to 59.2 dB at ss_cold. A wider sink
+       was not used, because at a fixed reference current it gains nothing unless the
+       gates rise too, and the reference output's headroom at ss_hot caps them.
+     - duplex bench prints the tail voltage over its tone window (tail_min_v,
+       tail_max_v)
+   * - 16
+     - The wakeup bench read the LNA outputs' DC level, which the tank holds at vdd, so
+       nothing showed that the LNA's gain had settled.
+     - medium
+     - A -40 dBm antenna tone at 77 times the clock (2.002 GHz) runs through the
+       wake-up, and its amplitude at the LNA output is taken over each clock period, so
+       that every window holds the same clock edges. The wake-up figure is the latest
+       of the reference current, the tail current and that envelope.
+     - wakeup bench (output_ns beside iref_ns and tail_ns); tests/test_wakeup.py
+   * - 17
+     - No row showed the LNA's stability, though the cross-coupling gives a negative
+       differential input conductance down to -1.2 mS from 0.15 to 1.1 GHz.
+     - medium
+     - The stability bench kicks the whole front end at the coil ends and reads the
+       ring 50 to 60 ns later against the first peak, for a 50 ohm, an open and a
+       shorted antenna.
+     - stability bench (lna_stability), every corner
+   * - 18
+     - The README explained the R_BAL steps of 0.270 and 0.317 ohm at ss_hot and ff_hot
+       as an artefact of an open switch at exactly 0 V, with no run behind it.
+     - low
+     - Shown by a run: with BAL offset by plus and minus 1 mV the largest step falls to
+       0.204 and 0.204 ohm at ss_hot and to 0.238 and 0.234 ohm at ff_hot, against
+       0.270 and 0.317 ohm at 0 V.
+     - rbal bench at ss_hot and ff_hot with the port at 0 V and at plus and minus
+       1.455 mV (scratch copies of benches/rbal.sp, not kept in CI)

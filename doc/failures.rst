@@ -157,3 +157,119 @@ Fix
    limit. At tt the bench took 13 min 42 s on one thread (15,169 and 20,586 time
    points) against about 16 minutes, and gave 8.361 mA active, as before, and 0.661 uA
    powered down.
+
+LNA gates over the supply in power-down
+---------------------------------------
+
+Symptom
+   With the TX on and both enables low, the input pair saw 2.21 V gate to drain and
+   2.05 V drain to source at ff_hot.
+
+Cause
+   The gates were pulled to vss but follow the TX common mode through the 1.58 pF
+   cross-coupling capacitors, while the drains stay at vdd through the tank.
+
+Fix
+   The gate bias line is parked at vdd by a PMOS pull-up, a series PMOS opens the level
+   shift so that no current flows into the reference diode, and two NMOS switches hold
+   the shift node and the sink gate at vss. The pair now sees 0.24 V gate to drain.
+   The sink then holds 1.5 to 1.95 V in power-down, which adds about 0.3 uA of leakage
+   at ff_hot.
+
+LNA drain junctions over the supply when active
+-----------------------------------------------
+
+Symptom
+   The stress bench read 2.043 V drain to bulk on the input pair at ff_hot with the LNA
+   active.
+
+Cause
+   The pair turns the TX common mode at its sources into drain current, which swings
+   both drains by about 80 mV around vdd at the output tank's centre tap.
+
+Fix
+   A 12.3 ohm resistor feeds the centre tap, so the drains sit about 0.1 V below vdd,
+   and 5.4 pF holds the centre tap at 2 GHz so that the resistor adds no common-mode
+   impedance or noise. The drain junction now reaches 1.893 V.
+
+Tail sink in triode at ss_cold
+------------------------------
+
+Symptom
+   Over the duplex tone window at ss_cold the tail swung from 0.158 to 0.495 V, and
+   duplex isolation was 54.5 dB against 71 dB in the AC trim.
+
+Cause
+   The constant-gm reference falls to 35 uA at ss_cold, which shrinks the IR level
+   shift that sets the gates, and the sources carry 0.18 V of TX common mode.
+
+Fix
+   A narrow series PMOS takes part of the level shift, and its resistance rises at cold.
+   The tail now swings from 0.244 to 0.598 V and duplex isolation is 59.2 dB at ss_cold.
+
+Stability bench disturbed before the kick
+-----------------------------------------
+
+Symptom
+   The open and shorted antenna runs showed millivolt disturbances at the output from
+   the start, before any kick.
+
+Cause
+   A second transient in one control block starts from the state that the first left,
+   and the output difference written as two 9-digit node voltages is quantised near
+   10 nV.
+
+Fix
+   The bench resets the circuit before each termination's run and writes the
+   differential output as its own vector.
+
+Extraction moved the array spans
+--------------------------------
+
+Symptom
+   On the first extraction of the drawn arrays, C_ANT at code 0 rose from 0.177 to
+   0.287 pF against the 0.2 pF limit, and the largest R_BAL step rose from 0.185 to
+   0.260 ohm against 0.25 ohm, both at tt.
+
+Cause
+   The MIM units' own plate and edge capacitance and 67 fF of wiring at ant added about
+   as much as the 80 fF fixed part of C_ANT. The small R_BAL bits' drains carry 0.5 to
+   1 fF of wiring each, which at 2 GHz shunts an open 64 kohm bit, so the bit weights
+   no longer held.
+
+Fix
+   The fixed 80 fF moved from the array to the pad at the top level, the C_ANT switches
+   were narrowed from 1.15 to 0.92 um a finger (closed Q 27 at tt), and the top plate
+   stripes are shared between columns. R_BAL bits 0 to 4 were retuned against the
+   extraction, so each keeps its binary weight within 0.1% at 2 GHz. On the extraction
+   at tt C_ANT spans 0.176 to 0.674 pF and the largest R_BAL step is 0.167 ohm.
+
+Device stress at ff_hot, out of reach by the supply's own ripple
+-----------------------------------------------------------------
+
+Symptom
+   The device_stress row (largest terminal voltage of any balance switch or LNA MOS
+   with the 0 dBm TX on, at most 1.98 V) misses at ff_hot, where the board supply is
+   1.98 V.
+
+Cause
+   With the TX on, the chip's own vdd to vss peaks at 1.981 to 1.983 V from supply
+   ripple at 2 GHz, and chip vss bounces 17 to 20 mV against board ground, from the
+   RF return current in the three downbonds. Every inverter across the supply and every
+   gate driven from the board-referenced code and enable sources therefore reads a few
+   mV over 1.98 V at ff_hot, whatever the RF design does.
+
+Attempts
+   1. NMOS followers bias the open C_BAL and C_ANT drains a threshold below vdd. The
+      open switches fell from 2.2 V to inside the supply, and max_v at ff_hot fell to
+      2.210 V, set by the LNA pair in power-down.
+   2. An undamped 18 pF MIM across vdd and vss beside the damped decap. The chip's
+      supply peak fell from 1.988 to 1.986 V active, and the drivers from 2.005 to
+      2.003 V.
+   3. The LNA gates parked at vdd in power-down and the LNA drains dropped 0.1 V below
+      vdd. The pair fell from 2.21 to 0.24 V gate to drain, and max_v at ff_hot fell to
+      about 2.000 V, set by enable-driven gates and drain junctions at the supply plus
+      a few mV of ripple.
+
+   The row stays printed as unmet at ff_hot with its best figure, on the pending list.
+   It is met at tt, ss_cold and ss_hot.

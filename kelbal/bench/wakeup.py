@@ -55,7 +55,7 @@ def figures(path):
     if envelope[0] > 0.5 * envelope[-1]:
         raise ValueError(f"the output tone is already {envelope[0] / envelope[-1]:.2f} of its final amplitude "
                          "before lna_en, so its settling cannot be told")
-    # The first window is outside the band, so timing from it and adding the lead is exact
+    # Time from the first window, which lies outside the band, and add its delay after release
     times["output"] = (settling_time(centres, envelope, centres[0]) + centres[0] - release) * 1e9
     times["settle"] = max(times.values())
     return times
