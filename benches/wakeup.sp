@@ -5,16 +5,16 @@ Kelbal wake-up from power-down
 .include ../spice/kelbal.spice
 .include ../build/wake_seq/wake_seq.spice
 
-* Hold the TX quiet, and start a -40 dBm antenna tone 300 ns after pd falls, before the
+* Hold the TX quiet, and start a -40 dBm antenna tone 350 ns after pd falls, before the
 * LNA is enabled, so that its envelope at the output shows the gain settling. The tone is
 * 77 times the clock (2.002 GHz), so that every clock period holds whole tone periods and
 * the clock edges add the same to each period's amplitude.
 Vtx txs 0 0
-Vant ants 0 dc 0 sin(0 6.325m 2.002e9 500n)
+Vant ants 0 dc 0 sin(0 6.325m 2.002e9 550n)
 
 * Hold the step near 10 ps while the tone runs: each corner of this source is a
 * breakpoint, and without them the step grows to a large share of a period
-Vgrid grid 0 pulse(0 1m 500n 50p 50p 0 100p)
+Vgrid grid 0 pulse(0 1m 550n 50p 50p 0 100p)
 Rgrid grid 0 1k
 
 * Drive the clock at 26 MHz with 200 ps edges through 50 ohm
@@ -60,7 +60,7 @@ Cw_ready ready vss 20f
 * Save the probes and run
 .save v(pd) v(bias_en) v(lna_en) v(ready) v(outp) v(outn)
 + @m.xdut.xbias.xpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlna.xmt.msky130_fd_pr__nfet_01v8[id]
-.tran 1n 1.45u
+.tran 1n 1.3u
 
 .control
 run

@@ -1,7 +1,6 @@
 """Crossed corners: each block's shortest bench at the corners between the locked ones."""
 
 import argparse
-import re
 import subprocess
 import sys
 import tomllib
@@ -31,9 +30,6 @@ BENCHES = [
     ("bias", "loops", "kelbal"), ("stress", "stress", "kelbal"), ("wake-up", "wakeup", "kelbal"),
 ]
 
-ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*:?\s*(.*)$")
-
-
 def corner_config(config, corner):
     """A copy of a sign-off configuration with one crossed corner added."""
     name, process, vdd, temp, rescap, _ = corner
@@ -58,15 +54,37 @@ def typical_rows():
 
 
 def run(config, corner, bench):
-    """Run one bench at one corner and return its row lines, or the failure."""
+    """Run one bench at one corner, or say why it gave no table."""
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    rows = [match.groups() for match in map(ROW.match, output.splitlines()) if match]
-    if not rows:
-        last = output.strip().splitlines()[-1:] or ["no output"]
-        rows.append(("(bench)", "failed", last[0]))
+    output = (done.stdout + done.stderr).strip().splitlines()
+    return output[-1] if output else "no output"
+
+
+def collect(config, corner, bench, abouts):
+    """Rows of the table that the last run of a bench at a crossing left, with their verdicts."""
+    table = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / "table.md"
+    if not table.exists():
+        return [("(bench)", "not run", f"no table in {table.relative_to(ROOT)}")]
+    rows = []
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"{table}: unreadable row {line!r}")
+        about, limit, worst, unit, where, _, _, status = cells
+        verdict = status.split(" on the ")[0].removesuffix(" (stretch)")
+        figure = f"{worst} {unit} ({limit}) at {where}" if worst else f"({limit})"
+        rows.append((abouts.get(about, about), verdict, figure))
     return rows
+
+
+def row_abouts():
+    """Row names by the words that signoff's tables show for them."""
+    abouts = {}
+    for path in (ROOT / "signoff").glob("*.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            abouts.setdefault(row.get("about", row["name"]), row["name"])
+    return abouts
 
 
 def main():
@@ -74,6 +92,7 @@ def main():
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--corner", action="append", help="only these corners")
+    parser.add_argument("--collect", action="store_true", help="only gather the tables of the last runs")
     options = parser.parse_args()
 
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -82,14 +101,18 @@ def main():
     configs = {(config, corner[0]): corner_config(config, corner)
                for corner in corners for config in {bench[2] for bench in benches}}
     typical = typical_rows()
+    abouts = row_abouts()
 
     # Run each bench at each crossing
     jobs = [(corner[0], block, bench, config) for corner in corners for block, bench, config in benches]
-    print(f"crossings: {len(jobs)} runs on {options.workers} workers", flush=True)
+    print(f"crossings: {len(jobs)} {'tables' if options.collect else 'runs'} on {options.workers} workers",
+          flush=True)
 
     def job(item):
         corner, block, bench, config = item
-        rows = run(configs[(config, corner)], corner, bench)
+        if not options.collect:
+            run(configs[(config, corner)], corner, bench)
+        rows = collect(configs[(config, corner)], corner, bench, abouts)
         rows = [(row, "not binding" if verdict == "missed" and row in typical else verdict, figure)
                 for row, verdict, figure in rows]
         print(f"  {corner} {bench}: " + ", ".join(f"{row} {verdict}" for row, verdict, _ in rows), flush=True)
