@@ -199,3 +199,13 @@ it is no longer listed as open.
        0.270 and 0.317 ohm at 0 V.
      - rbal bench at ss_hot and ff_hot with the port at 0 V and at plus and minus
        1.455 mV (scratch copies of benches/rbal.sp, not kept in CI)
+
+Crossed corners
+---------------
+
+Before the corners were taken as closed, each block's shortest bench was run once at
+nine corners that cross the locked ones (fast devices at the low supply and hot, fast
+at the high supply and cold, sf and fs at both temperatures, and resistors and
+capacitors against the transistors). No block stopped working. The only binding row
+that missed is device_stress at ff_high_cold and ff_hot_rc_high, for the same reason
+as at ff_hot. The table is in doc/corners.rst.

@@ -268,8 +268,12 @@ Attempts
       2.003 V.
    3. The LNA gates parked at vdd in power-down and the LNA drains dropped 0.1 V below
       vdd. The pair fell from 2.21 to 0.24 V gate to drain, and max_v at ff_hot fell to
-      about 2.000 V, set by enable-driven gates and drain junctions at the supply plus
-      a few mV of ripple.
+      2.009 V (CI run of commit 026b9be). The worst device is now a closed R_BAL
+      switch, whose gate sits at vdd while its drain carries the bit's RF current
+      through the on-resistance, and the rest read 1.981 to 2.000 V, across the supply
+      or driven from the board-referenced sources.
 
    The row stays printed as unmet at ff_hot with its best figure, on the pending list.
-   It is met at tt, ss_cold and ss_hot.
+   It is met at tt, ss_cold and ss_hot. A closed R_BAL switch could be kept inside the
+   supply only by a gate drive below vdd or a much wider switch, and the supply ripple
+   leaves no margin for either at a 1.98 V supply.
