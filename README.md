@@ -58,8 +58,9 @@ holds the fixed 80 fF, which moved to the pad). "Worst" is the worst value over 
 | Model isolation error at plus and minus 60 MHz (dB) | at most 2 | | not built | | | | pending |
 | wake_seq bench, reset test, setup and hold slack, routing | 0 failures, 0 unknown, no negative slack, 0 violations | | not built | | | | pending |
 
-The trim search chose R_BAL codes 147, 215, 277 and 72 (of 511), C_BAL codes 8, 8, 9 and 6 (of 31) and C_ANT codes 18, 14, 14 and 23 (of 31) at
-tt, ss_cold, ss_hot and ff_hot on the extraction, so every array keeps room on both sides.
+The trim search chose R_BAL codes 147, 215, 277 and 72 (of 511), C_BAL codes 8, 8, 9
+and 6 (of 31) and C_ANT codes 18, 14, 14 and 23 (of 31) at tt, ss_cold, ss_hot and
+ff_hot on the extraction, so every array keeps room on both sides.
 
 Extraction adds 51.5 fF of wiring at BAL (R_BAL and C_BAL) and 55.9 fF at
 ANT (C_ANT), against the 20 fF each that the top level estimated inside the core before
@@ -91,8 +92,8 @@ adds the RF swing of its drain.
 ## The drawn core
 
 balance_core is drawn by one gdstk script, layout/balance_core.py, which the build runs
-(`make layout`), so no GDS is kept in the repository. It holds the three arrays side by
-side with the BAL and ANT nodes on wide upper metal along their top edge.
+(`make layout`), so no GDS is kept in the repository. It places the three arrays side
+by side.
 
 ![Drawn balance core](doc/balance_core.png)
 
@@ -110,20 +111,20 @@ The R_BAL bits 0 to 4 keep single resistors, because splitting them into equal u
 adds a contact head to each unit and moves its value by up to 7%. Their lengths are
 tuned on the extraction, so each bit keeps its binary weight at 2.0 GHz within 0.1%.
 
-### Benchmark
+## Benchmark
 
 One `.ci/run` of commit 026b9be on a clean clone took 26 min 17 s on 8 cores: about
 35 s for setup, build and the Python tests, 18, 14 and 10 s for the rbal, cbal and cant
 configurations, and 1500 s for signoff/kelbal.toml. Three crossed-corner runs shared
 the machine for its last ten minutes. Within that run, on the extraction at tt, the
-trim bench (bridge search with 31 to 36 evaluations of the 80 allowed, AC sweep and
+trim bench (bridge search with 28 to 42 evaluations of the 80 allowed, AC sweep and
 .noise) took 14 s of CPU on one thread, a duplex run 8 min, a wakeup run 15 min, the
 supply bench 16 min with its two runs side by side, a stability run 6.7 min and a
 stress run 3.3 min (154 s of CPU), each while up to seven other simulations ran. The
 wakeup and supply benches are the critical path. These are timings of single runs, not
 timed tests.
 
-### What was run and what was not
+## What was run and what was not
 
 Run: `.ci/run` on a clean clone with an empty HOME, which signs off every
 configuration (each array's DRC in KLayout and Magic, LVS and its row on the
