@@ -232,19 +232,10 @@ def resistor(cell, x_centre, y0, width, length, foot="full"):
     return heads
 
 
-def ptap(cell, x0, y0, x1, y1):
-    """Substrate tap strip tied up to metal 1."""
+def tap(cell, x0, y0, x1, y1, implant="psdm"):
+    """Tap strip tied up to metal 1, substrate (psdm) or well (nsdm)."""
     rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    cuts(cell, "licon", x0, y0, x1, y1, 0.17, LICON_PITCH, 0.12)
-    rect(cell, "li", x0, y0, x1, y1)
-    cuts(cell, "mcon", x0, y0, x1, y1, 0.17, MCON_PITCH, 0.03)
-    rect(cell, "m1", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-
-
-def ntap(cell, x0, y0, x1, y1):
-    rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cuts(cell, "licon", x0, y0, x1, y1, 0.17, LICON_PITCH, 0.12)
     rect(cell, "li", x0, y0, x1, y1)
     cuts(cell, "mcon", x0, y0, x1, y1, 0.17, MCON_PITCH, 0.03)
@@ -361,12 +352,12 @@ class Driver:
 
 def rows(cell, x0, x1, nmos_high, strap_y):
     """Supply rails, wells and implants that run under every driver; returns the substrate rail."""
-    ntap(cell, x0, NTAP[0], x1, NTAP[1])
+    tap(cell, x0, NTAP[0], x1, NTAP[1], "nsdm")
     rect(cell, "nwell", x0 - 0.3, 0.0, x1 + 0.3, NWELL_HIGH)
     rect(cell, "psdm", x0, PMOS_LOW - 0.125, x1, PMOS_HIGH + 0.125)
     rect(cell, "nsdm", x0, NMOS_LOW - 0.125, x1, nmos_high + 0.125)
     rail = (snap(strap_y + 0.45), snap(strap_y + 0.79))
-    ptap(cell, x0, rail[0], x1, rail[1])
+    tap(cell, x0, rail[0], x1, rail[1])
     return rail
 
 
@@ -407,7 +398,7 @@ EDGES = {}
 
 
 def tap_column(cell, x, y0, y1):
-    ptap(cell, x, y0, x + TAP_WIDTH, y1)
+    tap(cell, x, y0, x + TAP_WIDTH, y1)
 
 
 def build_rbal(library, spice):
@@ -445,7 +436,7 @@ def build_rbal(library, spice):
         xr = snap(xr + parameters["w"] + 0.8)
     x = snap(xr - base[-1]["w"] / 2 - 0.8 + CLEAR)
     columns.append(x)
-    ptap(cell, columns[0], strip[0], columns[1] + TAP_WIDTH, strip[1])
+    tap(cell, columns[0], strip[0], columns[1] + TAP_WIDTH, strip[1])
     for low_head, high_head in heads:
         rect(cell, "m1", low_head[0], strip[1], low_head[2], low_head[1] + 0.3)
     top_heads = [high_head for _, high_head in heads]
@@ -500,7 +491,7 @@ def build_rbal(library, spice):
         x = snap(right + CLEAR)
         columns.append(x)
         if strip_high - 0.34 >= rail_y[1] + 0.5:
-            ptap(cell, columns[-2], strip_high - 0.34, x + TAP_WIDTH, strip_high)
+            tap(cell, columns[-2], strip_high - 0.34, x + TAP_WIDTH, strip_high)
         x = snap(x + TAP_WIDTH + CLEAR)
 
     width = snap(columns[-1] + TAP_WIDTH)
@@ -689,7 +680,7 @@ class StackedSwitch:
         for switch in self.rows:
             switch.drain_bar(cell, switch.mos.x0, self.drain_x + 0.145)
             via1(cell, self.drain_x, (switch.bar[0] + switch.bar[1]) / 2)
-            ptap(cell, strip_left, switch.mos.y0 - 1.34, self.x1 + 0.3, switch.mos.y0 - 1.0)
+            tap(cell, strip_left, switch.mos.y0 - 1.34, self.x1 + 0.3, switch.mos.y0 - 1.0)
 
         # Join the rows' gates and drains
         pads = [switch.pad for switch in self.rows]

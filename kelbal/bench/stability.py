@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kelbal.measure import read_table
+from kelbal.measure import _record, read_table
 
 TERMINATIONS = {"50ohm": "stability_50ohm.txt", "open": "stability_open.txt", "short": "stability_short.txt"}
 COLUMNS = ["outd", "i(vsupply)"]
@@ -37,14 +37,7 @@ def _window(t, start, stop, name):
 
 def ring_db(t, output, kick=KICK):
     """Peak deviation of output from its level before the kick, late over early, in dB."""
-    t = np.asarray(t, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if t.ndim != 1 or t.shape != output.shape or t.size < 2:
-        raise ValueError("ring: time and output must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(output))):
-        raise ValueError("ring: non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("ring: time is not strictly increasing")
+    t, output = _record(t, output, "ring")
 
     # Measure from the settled level before the kick
     level = float(np.mean(output[_window(t, kick + BASELINE[0], kick + BASELINE[1], "baseline")]))
