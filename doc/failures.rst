@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry gives the symptom, its cause and the fix. Figures are from schematic runs
-with ``signoff sim`` unless the entry says otherwise.
+Each entry gives the symptom, its cause and the fix. Figures are from ``signoff sim``
+runs on the schematic unless the entry says otherwise. From the entry on the LNA gates
+on, the runs simulate the LNA, bias and coil as schematics and the three arrays from
+their capacitance extraction, except where an entry names the schematic.
 
 No null in range at ff_hot
 --------------------------
@@ -143,20 +145,41 @@ Supply bench on the critical path of CI
 ---------------------------------------
 
 Symptom
-   The supply bench took about 16 minutes on one thread for its 5.1 us transient at a
-   0.25 ns step limit, the longest single run of the sign-off.
+   In a clean clone on 8 cores the supply bench took about 16 minutes on one thread for
+   its 5.1 us transient at a 0.25 ns step limit, the longest single run of the sign-off.
 
 Cause
    One run held the 0.25 ns limit that only the active current needs through the
    2 us of power-down as well. Most time points, though, come from the clock edges
-   rather than from the limit.
+   rather than from the limit: a first split into two runs in one deck kept 15,169 and
+   20,586 time points on the schematic at tt and saved little.
 
 Fix
-   Two runs in one deck: the active current over 2.2 us at 0.25 ns, and the power-down
-   current over 3.3 us at 1 ns, where 1 uA leaves the averages well under the ring
-   limit. At tt the bench took 13 min 42 s on one thread (15,169 and 20,586 time
-   points) against about 16 minutes, and gave 8.361 mA active, as before, and 0.661 uA
-   powered down.
+   The supply bench is a command bench that runs the active current (2.2 us at 0.25 ns)
+   and the power-down current (3.3 us at 1 ns, where about 1 uA leaves the averages well
+   under the ring limit) as two ngspice runs side by side, one thread each, and the
+   longest benches are listed first in the configuration. In the CI run of commit
+   026b9be, on the extraction, the bench took 16 minutes and the whole of CI 26 min 17 s.
+
+Benches timed out under load
+----------------------------
+
+Symptom
+   A clean-clone CI run made while the crossed-corner runs shared the machine failed on
+   the wakeup row, not measured at every corner, and several crossed-corner runs of the
+   stability, stress and wakeup benches were not measured either.
+
+Cause
+   On the extraction a wakeup run with the first tone needed more than 16 minutes of
+   CPU, and with more simulations than cores it passed signoff's default limit of 30
+   minutes a run. The
+   stability and stress benches had limits of 10 and 5 minutes.
+
+Fix
+   The antenna tone of the wakeup bench starts 50 ns later and the run ends at 1.3 us
+   instead of 1.45 us, and each long bench gives its limit in the configuration (supply
+   and wakeup 45 minutes, duplex and stability 30, stress 20). The runs that were not
+   measured were run again. No figure's limit changed.
 
 LNA gates over the supply in power-down
 ---------------------------------------
@@ -257,15 +280,17 @@ Cause
    ripple at 2 GHz, and chip vss bounces 17 to 20 mV against board ground, from the
    RF return current in the three downbonds. Every inverter across the supply and every
    gate driven from the board-referenced code and enable sources therefore reads a few
-   mV over 1.98 V at ff_hot, whatever the RF design does.
+   mV over 1.98 V at ff_hot, whatever the RF design does. A closed R_BAL switch adds
+   more, because its gate sits at vdd while its drain carries the bit's RF current
+   through the on-resistance.
 
 Attempts
-   1. NMOS followers bias the open C_BAL and C_ANT drains a threshold below vdd. The
-      open switches fell from 2.2 V to inside the supply, and max_v at ff_hot fell to
-      2.210 V, set by the LNA pair in power-down.
-   2. An undamped 18 pF MIM across vdd and vss beside the damped decap. The chip's
-      supply peak fell from 1.988 to 1.986 V active, and the drivers from 2.005 to
-      2.003 V.
+   1. NMOS followers bias the open C_BAL and C_ANT drains a threshold below vdd
+      (schematic runs). The open switches fell from 2.2 V to inside the supply, and
+      max_v at ff_hot fell to 2.210 V, set by the LNA pair in power-down.
+   2. An undamped 18 pF MIM across vdd and vss beside the damped decap (schematic
+      runs). The chip's supply peak fell from 1.988 to 1.986 V active, and the drivers
+      from 2.005 to 2.003 V.
    3. The LNA gates parked at vdd in power-down and the LNA drains dropped 0.1 V below
       vdd. The pair fell from 2.21 to 0.24 V gate to drain, and max_v at ff_hot fell to
       2.009 V (CI run of commit 026b9be). The worst device is now a closed R_BAL
