@@ -1,6 +1,6 @@
 # Kelbal build
 
-.PHONY: all setup seq seqflow layout model test check signoff crossings records datasheet clean
+.PHONY: all setup seq seqflow register layout model test check signoff crossings records datasheet clean
 
 SEQ_DIR := build/wake_seq
 LAYOUT_DIR := build/layout
@@ -10,7 +10,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-all: seq seqflow layout model
+all: seq seqflow register layout model
 
 # Install the system and Python packages
 setup:
@@ -37,6 +37,12 @@ seqflow: $(SEQFLOW_DIR)/wake_seq_routed.spice
 
 $(SEQFLOW_DIR)/wake_seq_routed.spice: rtl/wake_seq.sv scripts/seqflow.sh $(wildcard flow/wake_seq/*) kelbal/gates.py kelbal/spef.py
 	bash scripts/seqflow.sh $(SEQFLOW_DIR)
+
+# Register buffers that drive the code and enable pins in the benches
+register: build/register/register.spice
+
+build/register/register.spice: kelbal/register.py kelbal/gates.py
+	python3 -m kelbal.register $@
 
 # Behavioural model, compiled by OpenVAF
 MODEL_DIR := build/model

@@ -29,10 +29,6 @@ class SearchError(RuntimeError):
     """The search could not give a code."""
 
 
-class NoNullInRange(SearchError):
-    """The null lies beyond the end of an array."""
-
-
 @dataclass(frozen=True)
 class Code:
     rb: int
@@ -63,6 +59,15 @@ class Result:
     error: complex
     evaluations: int
     history: list = field(default_factory=list)
+    # Arrays whose null lies beyond their end; the code is then the best one found
+    out_of_range: tuple = ()
+
+    @property
+    def in_range(self):
+        return not self.out_of_range
+
+    def isolation_db(self):
+        return -20 * math.log10(abs(self.error) + 1e-30)
 
 
 class _Counter:
@@ -144,9 +149,9 @@ def search(evaluate, start=Code(256, CB_TARGET, 16), max_evaluations=MAX_EVALUAT
 
     evaluate(code) returns the signed complex bridge error (for example the TX gain over
     the ANT gain at the RX port). Two or three probes give Newton steps for R and C, and a
-    coordinate search of 2 LSB on each array finishes. A best code at an array end is kept
-    when the null lies inside the arrays; NoNullInRange is raised only when it lies beyond
-    an end.
+    coordinate search of 2 LSB on each array finishes. The best code is always returned.
+    Where it sits at an array end and the null lies beyond that end, out_of_range names
+    the arrays, and the code's own error says whether it is still usable.
     """
     count = _Counter(evaluate, max_evaluations)
     steps = {"rb": 16, "cb": 2, "ca": 2}
@@ -176,15 +181,10 @@ def search(evaluate, start=Code(256, CB_TARGET, 16), max_evaluations=MAX_EVALUAT
     except _BudgetSpent:
         pass
     code, error = count.best()
-    result = Result(code, error, len(count.cache), count.history)
+    beyond = ()
     if code.at_end():
-        beyond = _beyond_end(code, error, _local_slopes(count.cache, code, slopes))
-        if beyond:
-            raise NoNullInRange(
-                f"best code {code}: the null lies beyond the end of {', '.join(beyond)}, no null in range "
-                f"(|error| {abs(error):.3g} after {result.evaluations} evaluations)"
-            )
-    return result
+        beyond = tuple(_beyond_end(code, error, _local_slopes(count.cache, code, slopes)))
+    return Result(code, error, len(count.cache), count.history, beyond)
 
 
 def _local_slopes(cache, code, fallback):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from kelbal.trim import Code, NoNullInRange, SearchError, search
+from kelbal.trim import Code, SearchError, search
 
 OMEGA = 2 * math.pi * 2.0e9
 G_BASE = 1 / 110.0
@@ -78,16 +78,32 @@ def test_c_ant_keeps_c_bal_low():
     assert isolation_db(evaluate, result.code) > 60
 
 
-def test_null_beyond_rbal_top_fails():
+def test_null_beyond_rbal_top_is_flagged():
     evaluate = bridge(530.0, 9.0, 14)
-    with pytest.raises(NoNullInRange, match="rb"):
-        search(evaluate)
+    result = search(evaluate)
+    print(f"found {result.code} at {result.isolation_db():.1f} dB, out of range {result.out_of_range}")
+    assert result.code.rb == 511
+    assert result.out_of_range == ("rb",)
+    assert not result.in_range
 
 
-def test_null_below_rbal_bottom_fails():
+def test_null_below_rbal_bottom_is_flagged():
     evaluate = bridge(-12.0, 9.0, 14)
-    with pytest.raises(NoNullInRange, match="no null in range"):
-        search(evaluate)
+    result = search(evaluate)
+    assert result.code.rb == 0
+    assert result.out_of_range == ("rb",)
+
+
+@pytest.mark.parametrize("rb_null, end", [(512.0, 511), (-1.0, 0)])
+def test_null_one_lsb_past_rbal_end_returns_end_code(rb_null, end):
+    # The end code is one LSB from the null, about 61 dB, and the search must return it
+    # with its own error rather than refuse it
+    evaluate = bridge(rb_null, 9.0, 14)
+    result = search(evaluate)
+    print(f"found {result.code} at {result.isolation_db():.1f} dB, out of range {result.out_of_range}")
+    assert result.code.rb == end
+    assert result.error == evaluate(result.code)
+    assert result.isolation_db() > 50
 
 
 def test_null_at_c_ant_top_passes():
@@ -110,17 +126,25 @@ def test_null_at_c_ant_bottom_passes():
     assert found > 70
 
 
-def test_null_just_past_c_ant_top_fails():
+def test_null_just_past_c_ant_top_is_flagged():
     # Two C_ANT LSB past the top with C_BAL already at its bottom
     evaluate = bridge(200.3, 0.0, 33)
-    with pytest.raises(NoNullInRange, match="ca"):
-        search(evaluate)
+    result = search(evaluate)
+    assert result.code.ca == 31
+    assert "ca" in result.out_of_range
 
 
-def test_null_beyond_c_ant_fails():
+def test_null_beyond_c_ant_is_flagged():
     evaluate = bridge(200.0, 0.0, 60)
-    with pytest.raises(NoNullInRange):
-        search(evaluate)
+    result = search(evaluate)
+    assert result.code.ca == 31
+    assert result.out_of_range
+
+
+def test_null_inside_is_not_flagged():
+    result = search(bridge(311.7, 7.6, 12))
+    assert result.in_range
+    assert result.out_of_range == ()
 
 
 def test_missing_result_fails():

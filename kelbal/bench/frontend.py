@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal.ngspice import Shared, SimulationError
+from kelbal.register import REGISTER, driver
 from kelbal.trim import ARRAYS, SIZES, Code
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,12 +32,16 @@ def environment():
 
 
 def code_sources(code, vdd):
-    """Static CMOS code levels, each through 1 kohm."""
+    """Code levels from the board, each through 1 kohm into its register buffer."""
     lines = []
     for pin, level in code.bits().items():
-        lines.append(f"V{pin} s{pin} 0 dc {vdd * level}")
-        lines.append(f"R{pin} s{pin} {pin} 1k")
+        lines += driver(pin, vdd * level, "vdd")
     return lines
+
+
+def enable_sources(level):
+    """Both enables from the board through their register buffers."""
+    return driver("bias_en", level, "vdd") + driver("lna_en", level, "vdd")
 
 
 def instance():
@@ -49,6 +54,7 @@ def deck(header, netlist, code, vdd, body, title="kelbal front end"):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
+    lines.append(f".include {REGISTER}")
     lines.append(instance())
     lines += code_sources(code, vdd)
     lines += body
@@ -65,11 +71,8 @@ class FrontEnd:
             "* RF sources, switched between the two AC drives",
             "Vtx txs 0 dc 0 ac 1",
             "Vant ants 0 dc 0 ac 0",
-            "* Enables held high through 1 kohm",
-            f"Vbias_en sbias_en 0 dc {vdd}",
-            "Rbias_en sbias_en bias_en 1k",
-            f"Vlna_en slna_en 0 dc {vdd}",
-            "Rlna_en slna_en lna_en 1k",
+            "* Enables held high",
+            *enable_sources(vdd),
             "* Noise needs the sparse solver",
             ".option sparse",
         ]

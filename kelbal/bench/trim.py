@@ -83,6 +83,8 @@ def main():
         return 1
     code = result.code
     log(f"code {code} after {result.evaluations} evaluations")
+    if result.out_of_range:
+        log(f"the null lies beyond the end of {', '.join(result.out_of_range)}; the best code is kept")
     front_end.set_code(code)
 
     # Measure at the chosen code
@@ -111,6 +113,7 @@ def main():
     print(f"code_cb = {code.cb}")
     print(f"code_ca = {code.ca}")
     print(f"evaluations = {result.evaluations}")
+    print(f"out_of_range = {len(result.out_of_range)}")
     for net, (_, estimate) in CORE_WIRING.items():
         print(f"wire_{net}_ff = {wiring[net] * 1e15:.2f}")
         print(f"wire_{net}_estimate_ff = {estimate * 1e15:.2f}")
