@@ -1,6 +1,6 @@
 * C_ANT array over every code at 2.0 GHz
 * The array is measured from a 50 ohm port at ANT to chip ground, and every code
-* pin is driven from its own source through 1 kohm.
+* pin is driven from its own source through 1 kohm and a register buffer.
 
 * Supply
 Vdd vdd 0 dc {vdd}
@@ -12,23 +12,36 @@ Rport port ant 50
 * Array
 Xdut ant 0 vdd ca0 ca1 ca2 ca3 ca4 cant
 
-* Code sources
+* Fixed pad shunt on a port of its own, for the pad's total capacitance
+.include ../spice/kelbal_pads.spice
+Vpad padport 0 dc 0 ac 1
+Rpad padport pad 50
+Xpad pad 0 ant_pad
+
+* Code sources, each through 1 kohm into its register buffer
+.include ../build/register/register.spice
 Vca0 level0 0 dc 0
-Rca0 level0 ca0 1k
+Rca0 level0 bca0 1k
+Xreg_ca0 bca0 0 0 vdd vdd ca0 sky130_fd_sc_hd__buf_2
 Vca1 level1 0 dc 0
-Rca1 level1 ca1 1k
+Rca1 level1 bca1 1k
+Xreg_ca1 bca1 0 0 vdd vdd ca1 sky130_fd_sc_hd__buf_2
 Vca2 level2 0 dc 0
-Rca2 level2 ca2 1k
+Rca2 level2 bca2 1k
+Xreg_ca2 bca2 0 0 vdd vdd ca2 sky130_fd_sc_hd__buf_2
 Vca3 level3 0 dc 0
-Rca3 level3 ca3 1k
+Rca3 level3 bca3 1k
+Xreg_ca3 bca3 0 0 vdd vdd ca3 sky130_fd_sc_hd__buf_2
 Vca4 level4 0 dc 0
-Rca4 level4 ca4 1k
+Rca4 level4 bca4 1k
+Xreg_ca4 bca4 0 0 vdd vdd ca4 sky130_fd_sc_hd__buf_2
 
 .control
 let high = @vdd[dc]
 let codes = 32
 let conductance = vector(codes) * 0
 let susceptance = vector(codes) * 0
+let pad_susceptance = vector(codes) * 0
 
 * Sweep every code. The operating point of each code is checked, because a failed one
 * would silently become a transient one, and each plot is destroyed once read, so a
@@ -65,6 +78,8 @@ while code lt codes
   let admittance = -i(vport) / v(ant)
   let const.conductance[$&code] = real(admittance)
   let const.susceptance[$&code] = imag(admittance)
+  let pad_admittance = -i(vpad) / v(pad)
+  let const.pad_susceptance[$&code] = imag(pad_admittance)
   setplot const
   destroy $sweep
   let code = code + 1
@@ -75,5 +90,5 @@ let code = vector(codes)
 setscale code
 set wr_singlescale
 set wr_vecnames
-wrdata cant.txt conductance susceptance
+wrdata cant.txt conductance susceptance pad_susceptance
 .endc

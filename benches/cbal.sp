@@ -1,6 +1,6 @@
 * C_BAL array over every code at 2.0 GHz
 * The array is measured from a 50 ohm port at BAL to chip ground, and every code
-* pin is driven from its own source through 1 kohm.
+* pin is driven from its own source through 1 kohm and a register buffer.
 
 * Supply
 Vdd vdd 0 dc {vdd}
@@ -12,17 +12,23 @@ Rport port bal 50
 * Array
 Xdut bal 0 vdd cb0 cb1 cb2 cb3 cb4 cbal
 
-* Code sources
+* Code sources, each through 1 kohm into its register buffer
+.include ../build/register/register.spice
 Vcb0 level0 0 dc 0
-Rcb0 level0 cb0 1k
+Rcb0 level0 bcb0 1k
+Xreg_cb0 bcb0 0 0 vdd vdd cb0 sky130_fd_sc_hd__buf_2
 Vcb1 level1 0 dc 0
-Rcb1 level1 cb1 1k
+Rcb1 level1 bcb1 1k
+Xreg_cb1 bcb1 0 0 vdd vdd cb1 sky130_fd_sc_hd__buf_2
 Vcb2 level2 0 dc 0
-Rcb2 level2 cb2 1k
+Rcb2 level2 bcb2 1k
+Xreg_cb2 bcb2 0 0 vdd vdd cb2 sky130_fd_sc_hd__buf_2
 Vcb3 level3 0 dc 0
-Rcb3 level3 cb3 1k
+Rcb3 level3 bcb3 1k
+Xreg_cb3 bcb3 0 0 vdd vdd cb3 sky130_fd_sc_hd__buf_2
 Vcb4 level4 0 dc 0
-Rcb4 level4 cb4 1k
+Rcb4 level4 bcb4 1k
+Xreg_cb4 bcb4 0 0 vdd vdd cb4 sky130_fd_sc_hd__buf_2
 
 .control
 let high = @vdd[dc]

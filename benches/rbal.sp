@@ -1,6 +1,6 @@
 * R_BAL array over every code at 2.0 GHz
 * The array is measured from a 50 ohm port at BAL to chip ground, and every code
-* pin is driven from its own source through 1 kohm.
+* pin is driven from its own source through 1 kohm and a register buffer.
 
 * Supply
 Vdd vdd 0 dc {vdd}
@@ -12,25 +12,35 @@ Rport port bal 50
 * Array
 Xdut bal 0 vdd rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rbal
 
-* Code sources
+* Code sources, each through 1 kohm into its register buffer
+.include ../build/register/register.spice
 Vrb0 level0 0 dc 0
-Rrb0 level0 rb0 1k
+Rrb0 level0 brb0 1k
+Xreg_rb0 brb0 0 0 vdd vdd rb0 sky130_fd_sc_hd__buf_2
 Vrb1 level1 0 dc 0
-Rrb1 level1 rb1 1k
+Rrb1 level1 brb1 1k
+Xreg_rb1 brb1 0 0 vdd vdd rb1 sky130_fd_sc_hd__buf_2
 Vrb2 level2 0 dc 0
-Rrb2 level2 rb2 1k
+Rrb2 level2 brb2 1k
+Xreg_rb2 brb2 0 0 vdd vdd rb2 sky130_fd_sc_hd__buf_2
 Vrb3 level3 0 dc 0
-Rrb3 level3 rb3 1k
+Rrb3 level3 brb3 1k
+Xreg_rb3 brb3 0 0 vdd vdd rb3 sky130_fd_sc_hd__buf_2
 Vrb4 level4 0 dc 0
-Rrb4 level4 rb4 1k
+Rrb4 level4 brb4 1k
+Xreg_rb4 brb4 0 0 vdd vdd rb4 sky130_fd_sc_hd__buf_2
 Vrb5 level5 0 dc 0
-Rrb5 level5 rb5 1k
+Rrb5 level5 brb5 1k
+Xreg_rb5 brb5 0 0 vdd vdd rb5 sky130_fd_sc_hd__buf_2
 Vrb6 level6 0 dc 0
-Rrb6 level6 rb6 1k
+Rrb6 level6 brb6 1k
+Xreg_rb6 brb6 0 0 vdd vdd rb6 sky130_fd_sc_hd__buf_2
 Vrb7 level7 0 dc 0
-Rrb7 level7 rb7 1k
+Rrb7 level7 brb7 1k
+Xreg_rb7 brb7 0 0 vdd vdd rb7 sky130_fd_sc_hd__buf_2
 Vrb8 level8 0 dc 0
-Rrb8 level8 rb8 1k
+Rrb8 level8 brb8 1k
+Xreg_rb8 brb8 0 0 vdd vdd rb8 sky130_fd_sc_hd__buf_2
 
 .control
 let high = @vdd[dc]

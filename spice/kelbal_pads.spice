@@ -1,12 +1,6 @@
 * Kelbal pads, decoupling and wiring outside the blocks
 .subckt kelbal_pads tx ant bal outp outn vdd vss
-* Fixed shunt at the antenna pad, 0.22 pF, so the C_ANT trim sits mid-range.
-* The LNA inputs and the array switches load both coil ends, and the ANT end
-* must carry k = 1.5 times the BAL end's capacitance
-XCport ant vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Fixed part of C_ANT, 80 fF, moved out of the drawn array because its units and
-* wiring already give the array 0.1 pF at code 0
-XCfix ant vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 m=4 mult=4
+Xant_pad ant vss ant_pad
 
 * Supply decoupling, 72 pF of MIM damped near the 4.3 ohm characteristic
 * impedance of the supply wire and downbonds, so the supply ring dies in ns
@@ -21,8 +15,17 @@ XChf vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
 * 80 fF, and the BAL run from the coil to the core and the LNA 30 fF. The 20 fF each
 * once estimated inside balance_core now comes from its extraction.
 Cw_tx tx vss 100f
-Cw_ant ant vss 80f
 Cw_bal bal vss 30f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 .ends kelbal_pads
+
+* Antenna pad shunt
+.subckt ant_pad ant vss
+* One fixed MIM of 0.29 pF, so the C_ANT trim sits mid-range. The LNA inputs and the
+* array switches load both coil ends, and the ANT end must carry k = 1.5 times the BAL
+* end's capacitance
+XCpad ant vss sky130_fd_pr__cap_mim_m3_1 w=11.84 l=11.84 m=1 mult=1
+* Pad and its run to the core, estimated
+Cw_ant ant vss 80f
+.ends ant_pad

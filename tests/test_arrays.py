@@ -212,11 +212,39 @@ def test_capacitor_wrong_length_fails():
 
 
 # Files and the script
+def write_cant(path, pad_picofarads):
+    conductance, susceptance = capacitor_sweep(alternating(175.0, 18.0, 14.0))
+    pad = np.full(32, 2 * math.pi * 2e9 * pad_picofarads * 1e-12)
+    rows = ["code conductance susceptance pad_susceptance"]
+    rows += [f"{code:.10e} {g:.10e} {b:.10e} {p:.10e}" for code, g, b, p in zip(range(32), conductance, susceptance, pad)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def test_figures_from_file(tmp_path):
-    print("cant: figures read back from a written sweep")
-    write_sweep(tmp_path / "cant.txt", *capacitor_sweep(alternating(175.0, 18.0, 14.0)))
+    print("cant: figures read back from a written sweep, with the pad's total at code 0")
+    write_cant(tmp_path / "cant.txt", 0.370)
     figures = arrays.figures("cant", tmp_path)
     assert figures["c_step_max_ff"] == pytest.approx(18.0, rel=1e-8)
+    assert figures["pad_fixed_pf"] == pytest.approx(0.370, rel=1e-8)
+    assert figures["pad_code0_pf"] == pytest.approx(0.370 + figures["c_min_pf"], rel=1e-8)
+
+
+def test_pad_column_missing_or_wrong_fails(tmp_path):
+    print("cant: no pad column, or an implausible pad, fails")
+    write_sweep(tmp_path / "cant.txt", *capacitor_sweep(alternating(175.0, 18.0, 14.0)))
+    with pytest.raises(ValueError, match="no column pad_susceptance"):
+        arrays.figures("cant", tmp_path)
+    write_cant(tmp_path / "cant.txt", 5.0)
+    with pytest.raises(ValueError, match="outside 0.05 to 2 pF"):
+        arrays.figures("cant", tmp_path)
+
+
+def test_pad_that_moves_with_code_fails():
+    print("cant: a pad shunt that changes with the C_ANT code fails")
+    pad = np.full(32, 2 * math.pi * 2e9 * 0.37e-12)
+    pad[7] *= 1.01
+    with pytest.raises(ValueError, match="moves by"):
+        arrays.pad_figures(pad, 0.17)
 
 
 def test_file_with_wrong_codes_fails(tmp_path):

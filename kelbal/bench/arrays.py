@@ -122,13 +122,28 @@ ARRAYS = {"rbal": (RBAL_CODES, rbal_figures), "cbal": (CAPACITOR_CODES, cbal_fig
           "cant": (CAPACITOR_CODES, cant_figures)}
 
 
+def pad_figures(pad_susceptance, c_min_pf):
+    """The fixed pad shunt, read beside every code, and the pad's total with C_ANT at code 0, in pF."""
+    farads = capacitance(_vector(pad_susceptance, CAPACITOR_CODES, "pad susceptance"))
+    fixed = float(np.median(farads) * 1e12)
+    if not 0.05 < fixed < 2.0:
+        raise ValueError(f"the pad shunt reads {fixed:.4g} pF, outside 0.05 to 2 pF")
+    if np.ptp(farads) > 1e-3 * abs(np.median(farads)):
+        raise ValueError(f"the pad shunt moves by {np.ptp(farads) * 1e15:.3g} fF with the C_ANT code")
+    return {"pad_fixed_pf": fixed, "pad_code0_pf": fixed + c_min_pf}
+
+
 def figures(array, folder):
     """Read one array's sweep from its deck's folder and return its figures."""
     codes, compute = ARRAYS[array]
-    table = read_columns(Path(folder) / f"{array}.txt", "code", real=["conductance", "susceptance"], rows=codes)
+    columns = ["conductance", "susceptance"] + (["pad_susceptance"] if array == "cant" else [])
+    table = read_columns(Path(folder) / f"{array}.txt", "code", real=columns, rows=codes)
     if not np.array_equal(table["code"], np.arange(codes)):
         raise ValueError(f"{array}.txt does not list the codes 0 to {codes - 1} in order")
-    return compute(table["conductance"], table["susceptance"])
+    values = compute(table["conductance"], table["susceptance"])
+    if array == "cant":
+        values.update(pad_figures(table["pad_susceptance"], values["c_min_pf"]))
+    return values
 
 
 def main(arguments=None):

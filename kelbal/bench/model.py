@@ -15,6 +15,7 @@ from kelbal.model import (EXCITATIONS, FLICKER_HZ, FREQUENCIES, LNA_PINS, MODEL_
                           array_tables, lna_tables, model_cards, noise_terms, osdi_lines)
 from kelbal.ngspice import SimulationError, read_values, run_batch
 from kelbal.netlist import NetlistError
+from kelbal.register import BUFFER, REGISTER
 from kelbal.trim import Code, SearchError
 
 SWEEP = "ac lin 3 {:.6e} {:.6e}".format(FREQUENCIES[0], FREQUENCIES[-1])
@@ -42,7 +43,7 @@ def read_complex(text, name, count=len(FREQUENCIES)):
 
 
 def code_levels(code, vdd):
-    """Code sources; each array copy reaches them through its own 1 kohm resistors."""
+    """Code sources; each array copy reaches them through its own 1 kohm resistors and buffers."""
     return [f"V{pin} s{pin} 0 dc {vdd * level}" for pin, level in code.bits().items()]
 
 
@@ -52,7 +53,8 @@ def lna_copy(label, excitation, vdd):
     lines = [f"* LNA driven {excitation}",
              f"Xlna_{label} inp_{label} inn_{label} outp_{label} outn_{label} vdd_{label} 0 en_{label} iref_{label} lna",
              f"Xbias_{label} vdd_{label} 0 en_{label} iref_{label} bias",
-             f"Ren_{label} en en_{label} 1k",
+             f"Ren_{label} en ben_{label} 1k",
+             f"Xreg_en_{label} ben_{label} 0 0 vdd_{label} vdd_{label} en_{label} {BUFFER}",
              f"Cw_{label} iref_{label} 0 30f",
              f"Vvdd_{label} vdd_{label} 0 dc {vdd} {drive.get('vdd', 'ac 0')}"]
     for pin in ("inp", "inn"):
@@ -71,7 +73,8 @@ def array_copy(port, drive, vdd):
             "ant": [f"ca{bit}" for bit in range(5)]}[port]
     lines = [f"* {port} array driven at its {drive}"]
     for pin in pins:
-        lines.append(f"R{pin}_{label} s{pin} {pin}_{label} 1k")
+        lines.append(f"R{pin}_{label} s{pin} b{pin}_{label} 1k")
+        lines.append(f"Xreg_{pin}_{label} b{pin}_{label} 0 0 vdd_{label} vdd_{label} {pin}_{label} {BUFFER}")
     names = " ".join(f"{pin}_{label}" for pin in pins)
     if port == "bal":
         rb, cb = names.split()[:9], names.split()[9:]
@@ -86,7 +89,7 @@ def array_copy(port, drive, vdd):
 
 def block_deck(header, netlist, code, vdd):
     """AC of the arrays and of five LNA copies at the code, then the LNA's output noise."""
-    lines = ["kelbal blocks at the code in use", f".include {header}", f".include {netlist}",
+    lines = ["kelbal blocks at the code in use", f".include {header}", f".include {netlist}", f".include {REGISTER}",
              f"Vdd vdd 0 dc {vdd}",
              f"Ven en 0 dc {vdd}"]
     lines += code_levels(code, vdd)
@@ -98,7 +101,8 @@ def block_deck(header, netlist, code, vdd):
     lines += ["* LNA for noise, inputs in the hybrid's source resistance and outputs in the mixer",
               "Xlna_nz inzp inzn onzp onzn vdd 0 en_nz iref_nz lna",
               "Xbias_nz vdd 0 en_nz iref_nz bias",
-              "Ren_nz en en_nz 1k",
+              "Ren_nz en ben_nz 1k",
+              f"Xreg_en_nz ben_nz 0 0 vdd vdd en_nz {BUFFER}",
               "Cw_nz iref_nz 0 30f",
               "Vnz snz 0 dc 0 ac 0",
               f"Rnzp snz inzp {SOURCE_OHM} noisy=0",
@@ -186,7 +190,7 @@ def run_model(header, cards, folder, sweep=SWEEP, noise=True, name="model"):
 
 def bal_map_deck(header, netlist, code, vdd, variants):
     """The BAL arrays driven at their port and their supply, run at each code in turn."""
-    lines = ["kelbal BAL arrays over codes", f".include {header}", f".include {netlist}"]
+    lines = ["kelbal BAL arrays over codes", f".include {header}", f".include {netlist}", f".include {REGISTER}"]
     lines += code_levels(code, vdd)
     lines += array_copy("bal", "port", vdd) + array_copy("bal", "supply", vdd)
     control = [".control"]
