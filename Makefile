@@ -15,7 +15,7 @@ all: seq seqflow register layout model
 # Install the system and Python packages
 setup:
 	apt-get update -q
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -q make rsync
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -q make rsync time
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --upgrade pip
 	$(VENV)/bin/python -m pip install -q -r requirements.txt

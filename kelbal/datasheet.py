@@ -41,6 +41,8 @@ PARAMETERS = [
     ("cant_span_low", "C_ANT at code 0"),
     ("cant_span_high", "C_ANT at code 31"),
     ("model_isolation", "Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz"),
+    ("coverage_vswr15", "Share of VSWR 1.5 antennas nulled to 40 dB"),
+    ("coverage_vswr20", "Share of VSWR 2.0 antennas nulled to 40 dB"),
     ("sequencer_bench", "Sequencer bench failures"),
     ("sequencer_reset", "Sequencer outputs unknown after reset"),
     ("sequencer_setup", "Sequencer setup slack, slow and fast corners"),
@@ -59,6 +61,7 @@ NETLISTS = {
     "wakeup": ARRAYS + ", routed sequencer",
     "supply": ARRAYS + ", routed sequencer",
     "model": "model beside " + ARRAYS,
+    "coverage": "composed from " + ARRAYS,
     "rbal": "extracted R_BAL",
     "cant": "extracted C_ANT",
     "startup": "schematic bias",
@@ -167,10 +170,10 @@ def printed(path):
     return figures
 
 
-def corner_table(run, bench, log, columns):
+def corner_table(run, bench, log, columns, corners=CORNERS):
     """Markdown table of printed figures of a bench at each corner; a column may join several."""
     lines = ["| Corner | " + " | ".join(title for title, _, _ in columns) + " |", "|---" * (len(columns) + 1) + "|"]
-    for corner in CORNERS:
+    for corner in corners:
         figures = printed(run / bench / corner / log)
         cells = []
         for title, names, form in columns:
@@ -180,6 +183,14 @@ def corner_table(run, bench, log, columns):
             cells.append(form.format(*(figures[name] for name in names)))
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
+
+
+def ran_at(run, bench):
+    """The corners at which a bench ran, which must include tt."""
+    corners = [corner for corner in CORNERS if (run / bench / corner).is_dir()]
+    if "tt" not in corners:
+        raise DatasheetError(f"the {bench} bench did not run at tt in {run}")
+    return corners
 
 
 def read_curves(path):
@@ -285,6 +296,18 @@ def main(argv=None):
                 ("Model at 1.94 / 2.06 GHz (dB)", ("model_iso_low_db", "model_iso_high_db"), "{:.1f} / {:.1f}"),
                 ("Error (dB)", ("iso_error_db",), "{:.2f}"),
                 ("NF, transistors / model (dB)", ("transistor_nf_db", "model_nf_db"), "{:.2f} / {:.2f}")]),
+            "pad": corner_table(run, "cant", "post.log", [
+                ("C_ANT at code 0 / 31 (pF)", ("c_min_pf", "c_max_pf"), "{:.3f} / {:.3f}"),
+                ("Fixed pad shunt (pF)", ("pad_fixed_pf",), "{:.3f}"),
+                ("ANT pad at C_ANT code 0 (pF)", ("pad_code0_pf",), "{:.3f}")], ran_at(run, "cant")),
+            "junctions": corner_table(run, "stress", "command.log", [
+                ("Largest device voltage (V)", ("max_v",), "{:.3f}"),
+                ("Largest forward junction voltage (V)", ("vforward_v",), "{:.3f}")]),
+            "coverage": corner_table(run, "coverage", "command.log", [
+                ("VSWR 1.5, share at 40 dB", ("vswr15_fraction",), "{:.2f}"),
+                ("VSWR 1.5, worst (dB)", ("vswr15_worst_db",), "{:.1f}"),
+                ("VSWR 2.0, share at 40 dB", ("vswr20_fraction",), "{:.2f}"),
+                ("VSWR 2.0, worst (dB)", ("vswr20_worst_db",), "{:.1f}")]),
             "wakeup": corner_table(run, "wakeup", "post.log", [
                 ("Bias reference (ns)", ("iref_ns",), "{:.0f}"), ("LNA tail (ns)", ("tail_ns",), "{:.0f}"),
                 ("Output tone (ns)", ("output_ns",), "{:.0f}"), ("Wake-up (ns)", ("settle_ns",), "{:.0f}")]),

@@ -77,6 +77,19 @@ The device-stress row is the project's own and is open at ff_hot: with the suppl
 1.98 V, the chip's own supply peaks a few mV above it while the TX is on, and a closed
 R_BAL switch adds the RF swing of its drain. The other corners are met.
 
+## Junctions under the TX tone
+
+Open C_BAL and C_ANT switches hold their drains a threshold below vdd, so their
+junctions stay reversed over the TX swing. An open R_BAL switch cannot: its drain sits
+at the DC level of BAL (0 V) through its own resistor, and the 0 dBm TX at the coil end
+pulls it about 0.2 V below the substrate on each trough. That junction is then forward
+biased, but 0.2 V lies well below the 0.5 to 0.6 V at which a silicon junction starts to
+conduct, so at 0 dBm it passes no charge of note. The forward voltage grows with the TX
+power and with a mismatched antenna, and you reach this limit first if you raise either. The stress bench prints the largest forward voltage of
+any balance switch, active and powered down, beside the largest device voltage:
+
+{{junctions}}
+
 ## Typical curves
 
 Isolation against frequency at the code trimmed at each corner, on the extraction of the
@@ -100,10 +113,41 @@ bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 2. Probe each array a few codes away, and take Newton steps on the signed error.
 3. Finish with a search of two codes on each array around the best code.
 
-It stops after at most 80 evaluations, and it reports no null only when the null lies
-beyond the end of an array. The codes that it chose on the extraction are these:
+It stops after at most 80 evaluations and always returns its best code. Where that code
+sits at the end of an array and the null lies beyond that end, the search also says so,
+and you judge the code by its own isolation, because a code that gives 43 dB is still
+usable. The codes that it chose on the extraction are these:
 
 {{codes}}
+
+## Antenna pad
+
+The ANT pad carries one fixed MIM shunt and the pad's own wiring beside the C_ANT array,
+so the capacitance that the antenna sees at the pad is larger than C_ANT's span alone.
+C_ANT at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0
+are these (cant bench):
+
+{{pad}}
+
+## Antenna coverage
+
+A real antenna is not 50 ohm, and the trim must reach a null for it as well. The
+coverage bench composes the small-signal front end at 2.0 GHz from one AC run of the
+front end with ports in place of the arrays and the extracted arrays' admittances with
+each bit open and closed, then trims it against 16 antennas on each of the VSWR 1.5 and
+2.0 circles (at the board end of the 1 nH bondwire). It checks the composition against
+transistor trims at tt and ff_hot. The share of each circle that reaches 40 dB and its
+worst isolation are these:
+
+{{coverage}}
+
+The map shows the isolation that the trim reaches over the Smith chart out to VSWR 3,
+from the same composition, with the two circles marked. The present balance network
+spans about 58 to 109 ohm and 0.87 pF between the coil ends, which nulls the 50 ohm
+antenna at every corner but little of either circle. The figures are stretch goals that
+gate nothing yet.
+
+![Isolation reached over the Smith chart](plots/coverage.png)
 
 The model records ([records.md](records.md)) show the isolation over the R_BAL and C_BAL codes
 around the null at tt, which is the landscape that the search walks, and the isolation
