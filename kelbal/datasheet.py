@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal.bench.wakeup import TONE_HZ, TONE_START, WINDOW_PERIODS
+from kelbal.coverage_map import plot_coverage
 from kelbal.measure import read_table, tone_envelope
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -315,6 +316,7 @@ def main(argv=None):
         args.plots.mkdir(parents=True, exist_ok=True)
         plot_curves(run, args.plots)
         plot_wakeup(run, args.plots)
+        plot_coverage({corner: run / "coverage" / corner for corner in CORNERS}, args.plots / "coverage.png")
         text = args.template.read_text()
     except (DatasheetError, ValueError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
