@@ -199,6 +199,25 @@ def extremes(t, y, start, stop):
     return float(values.min()), float(values.max())
 
 
+def extremes_at(t, y, start, stop):
+    """Lowest and highest value of y in [start, stop] with their times, the window's ends interpolated.
+
+    Returns ((low, time of low), (high, time of high)), the earliest time on a tie.
+    """
+    t, y = _record(t, y, "extremes")
+    start = _finite(start, "extremes start")
+    stop = _finite(stop, "extremes stop")
+    if stop <= start:
+        raise ValueError(f"extremes: window {start:.6g} to {stop:.6g} s is empty")
+    _covered(t, start, stop, "extremes")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, y)
+    low = int(np.argmin(values))
+    high = int(np.argmax(values))
+    return (float(values[low]), float(times[low])), (float(values[high]), float(times[high]))
+
+
 def read_wrdata(path, scale):
     """Header and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 

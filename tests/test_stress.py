@@ -7,11 +7,12 @@ import pytest
 
 from kelbal.bench import stress
 from kelbal.bench.frontend import ROOT, instance
-from kelbal.bench.stress import (Device, NetlistError, Reading, device_stress, find_devices, read_hierarchy,
-                                 read_subcircuits, transient_body, worst)
-from kelbal.measure import extremes
+from kelbal.bench.stress import (FREQUENCY, MAX_DRIFT, SETTLE, STOP, WINDOW, Device, NetlistError, Reading,
+                                 check_settled, device_stress, find_devices, forward_bias, read_hierarchy,
+                                 read_subcircuits, readings_over, transient_body, worst)
+from kelbal.measure import extremes, extremes_at
+from kelbal.trim import Code
 
-FREQUENCY = 2.0e9
 UPPER = """
 .subckt kelbal tx ant outp outn vdd vss bias_en lna_en rb0 cb0 ca0
 Xcore ant bal vss vdd rb0 cb0 ca0 balance_core
@@ -137,6 +138,22 @@ def test_extremes_of_a_sine_and_its_window():
     assert extremes(t, ramp, 2.00001e-9, 3.00003e-9) == pytest.approx((0.400002, 0.600006), abs=1e-9)
 
 
+def test_extremes_give_their_times():
+    print("extremes: a sine's trough and crest times, and a window end that holds the highest value")
+    t = np.linspace(0, 10e-9, 20001)
+    y = 0.3 + 0.7 * np.sin(2 * math.pi * FREQUENCY * t)
+    (low, low_time), (high, high_time) = extremes_at(t, y, 1e-9, 1.5e-9)
+    assert (low, high) == pytest.approx(extremes(t, y, 1e-9, 1.5e-9))
+    assert low_time == pytest.approx(1.375e-9, abs=1e-12)
+    assert high_time == pytest.approx(1.125e-9, abs=1e-12)
+    ramp = 2 * t / 10e-9
+    (_, low_time), (high, high_time) = extremes_at(t, ramp, 2.00001e-9, 3.00003e-9)
+    assert (low_time, high_time) == (2.00001e-9, 3.00003e-9)
+    assert high == pytest.approx(0.600006, abs=1e-9)
+    with pytest.raises(ValueError):
+        extremes_at(t, y, 5e-9, 11e-9)
+
+
 def test_extremes_rejects_bad_input():
     print("extremes: empty and outside windows, garbled samples")
     t = np.linspace(0, 1e-9, 101)
@@ -182,6 +199,12 @@ def test_nmos_stress_has_known_answers():
         "vforward": (0.05, "source-bulk"),
     }
 
+    # Troughs of the source fall on 2.375 + n 0.5 ns and crests of the drain on 2.125 + n 0.5 ns
+    times = {reading.figure: reading.time for reading in readings}
+    assert times["vforward"] == pytest.approx(2.375e-9, abs=1e-12)
+    assert times["vjunction"] == pytest.approx(2.125e-9, abs=1e-12)
+    assert times["vgs"] == pytest.approx(2.375e-9, abs=1e-12)
+
 
 def test_pmos_junction_is_reversed_with_bulk_above():
     print("stress: the same waveforms on a PMOS swap reverse and forward junctions")
@@ -208,6 +231,103 @@ def test_stress_fails_on_a_missing_vector():
     del voltages["b"]
     with pytest.raises(ValueError):
         device_stress(Device("m", "rbal", 1, "d", "g", "s", "b"), t, voltages, 2e-9, 8e-9)
+
+
+# Forward junctions
+def test_forward_bias_is_the_largest_of_the_balance_switches():
+    print("forward: an LNA junction further forward is left out, the switch with the larger one is picked")
+    t, voltages = waveforms()
+    voltages["s2"] = voltages["s"] - 0.1
+    voltages["s3"] = voltages["s"] - 0.3
+    devices = [Device("xa", "cbal", 1, "d", "g", "s", "b"), Device("xb", "cant", 1, "d", "g", "s2", "b"),
+               Device("xl", "lna", 1, "d", "g", "s3", "b")]
+    for order in (devices, devices[::-1]):
+        readings = [reading for device in order for reading in device_stress(device, t, voltages, 2e-9, 8e-9)]
+        chosen = forward_bias(readings, order)
+        assert (chosen.device, chosen.terminals, round(chosen.value, 4)) == ("xb", "source-bulk", 0.15)
+        assert chosen.time == pytest.approx(2.375e-9, abs=1e-12)
+        assert worst(readings)["vforward"].device == "xl"
+
+
+def test_forward_bias_of_a_pmos_and_without_switches():
+    print("forward: a PMOS drain above its bulk counts, and no balance switch at all fails")
+    t, voltages = waveforms()
+    devices = [Device("xp", "rbal", -1, "d", "g", "s", "b")]
+    readings = device_stress(devices[0], t, voltages, 2e-9, 8e-9)
+    assert (forward_bias(readings, devices).terminals, round(forward_bias(readings, devices).value, 4)) == \
+        ("drain-bulk", 1.75)
+    lna = [Device("xl", "lna", 1, "d", "g", "s", "b")]
+    with pytest.raises(ValueError):
+        forward_bias(device_stress(lna[0], t, voltages, 2e-9, 8e-9), lna)
+
+
+# Settling
+def settling_run(tau, step=0.0, amplitude=0.1):
+    """An open drain under the tone whose level settles from amplitude away with time constant tau.
+
+    A step in the tone's amplitude at the window's start tests the figures alone.
+    """
+    t = np.linspace(0, STOP, int(STOP / 5e-12) + 1)
+    tone = (0.25 + np.where(t >= SETTLE, step, 0.0)) * np.sin(2 * math.pi * FREQUENCY * t)
+    level = 1.3 - amplitude * np.exp(-t / tau)
+    table = {"time": t, "drain": level + tone, "gate": np.zeros_like(t), "bias": level, "vdd": np.full_like(t, 1.8),
+             "vss": np.zeros_like(t), "well": np.full_like(t, 0.1)}
+    devices = [Device("xs", "cant", 1, "drain", "gate", "vss", "well"),
+               Device("xf", "cant", 1, "vdd", "vdd", "bias", "vss")]
+    return table, devices
+
+
+def drift_of(tau, step=0.0, amplitude=0.1):
+    table, devices = settling_run(tau, step, amplitude)
+    readings = readings_over(table, devices, SETTLE, STOP)
+    return check_settled(table, devices, readings, "test")
+
+
+def expected_drift(tau, amplitude=0.1):
+    """Change of the level over one window, which the figures read at the windows' starts."""
+    return amplitude * (math.exp(-(SETTLE - WINDOW) / tau) - math.exp(-SETTLE / tau))
+
+
+def test_settled_drain_passes_with_its_drift():
+    print("settling: a level settling with 3 ns leaves 3.4 mV between the windows and passes")
+    assert expected_drift(3e-9) == pytest.approx(3.4e-3, abs=0.1e-3)
+    assert drift_of(3e-9) == pytest.approx(expected_drift(3e-9), rel=0.01)
+
+
+def test_unsettled_drain_fails_the_run():
+    print("settling: an open drain settling with 18 ns moves 24 mV over a window and fails")
+    assert expected_drift(18e-9) > 4 * MAX_DRIFT
+    with pytest.raises(ValueError, match="not settled"):
+        drift_of(18e-9)
+
+
+@pytest.mark.parametrize("drift, fails", [(4e-3, False), (6e-3, True)])
+def test_drift_limit_is_5_mv(drift, fails):
+    print(f"settling: {drift * 1e3:.0f} mV of drift over a window {'fails' if fails else 'passes'}")
+    amplitude = drift / expected_drift(18e-9, 1.0)
+    if fails:
+        with pytest.raises(ValueError):
+            drift_of(18e-9, amplitude=amplitude)
+    else:
+        assert drift_of(18e-9, amplitude=amplitude) == pytest.approx(drift, rel=0.01)
+
+
+def test_moving_level_fails_without_a_figure_changing():
+    print("settling: a device whose terminals all ramp 6 mV over a window keeps its figures and still fails")
+    t = np.linspace(0, STOP, int(STOP / 5e-12) + 1)
+    table = {"time": t, "node": 1.0 + 6e-3 * t / WINDOW + 0.2 * np.sin(2 * math.pi * FREQUENCY * t)}
+    devices = [Device("xc", "cbal", 1, "node", "node", "node", "node")]
+    readings = readings_over(table, devices, SETTLE, STOP)
+    assert max(reading.value for reading in readings) < 1e-12
+    with pytest.raises(ValueError, match="mean of node"):
+        check_settled(table, devices, readings, "test")
+
+
+def test_growing_swing_fails_the_run():
+    print("settling: a steady level whose swing grows 8 mV at the window fails through its figures")
+    with pytest.raises(ValueError, match="of xs"):
+        drift_of(1e-12, step=8e-3)
+    assert drift_of(1e-12, step=3e-3) == pytest.approx(3e-3, abs=0.1e-3)
 
 
 # Worst device
@@ -239,13 +359,48 @@ def test_worst_device_from_waveforms_in_both_orders():
 
 # Deck and command
 def test_transient_saves_every_net_but_ground():
-    print("deck: each net is saved once, the enables follow the mode")
+    print("deck: each net is saved once, the enables follow the mode through their register buffers")
     body, saved = transient_body(1.8, False, {"vdd", "0", "xdut.bal", "vdd"})
     assert saved == ["vdd", "xdut.bal"]
     assert "Vlna_en slna_en 0 dc 0.0" in body
     assert any(line.startswith("tran ") for line in body)
     body, _ = transient_body(1.62, True, {"vdd"})
     assert "Vbias_en sbias_en 0 dc 1.62" in body
+    for pin in ("bias_en", "lna_en"):
+        assert f"R{pin} s{pin} b{pin} 1k" in body
+        assert f"Xreg_{pin} b{pin} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2" in body
+    assert not any(line.split()[1:3] == ["sbias_en", "bias_en"] for line in body if line.startswith("R"))
+
+
+def fake_bench(monkeypatch, tmp_path, tau):
+    """The command with its netlist, trim and transients replaced by a settling run."""
+    table, devices = settling_run(tau)
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(stress, "read_hierarchy", lambda netlist: {})
+    monkeypatch.setattr(stress, "find_devices", lambda subcircuits, line: devices)
+    monkeypatch.setattr(stress, "FrontEnd", lambda *args: None)
+    monkeypatch.setattr(stress, "trim", lambda front_end: type("Result", (), {"code": Code(147, 8, 18)}))
+    monkeypatch.setattr(stress, "run_mode", lambda *args: table)
+
+
+def test_command_prints_the_forward_voltage(monkeypatch, tmp_path, capsys):
+    print("command: a settled run prints vforward_v with its figures")
+    fake_bench(monkeypatch, tmp_path, 3e-9)
+    assert stress.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # The switch's bulk sits 0.1 V above its source
+    assert float(printed["vforward_v"]) == pytest.approx(0.1, abs=1e-6)
+    assert float(printed["max_v"]) == pytest.approx(1.8, abs=1e-3)
+    assert (tmp_path / "stress_pd.csv").read_text().startswith("device,cell,figure,volts,terminals,time_ns")
+
+
+def test_command_fails_on_drift(monkeypatch, tmp_path, capsys):
+    print("command: an unsettled open drain fails the run and prints no figure")
+    fake_bench(monkeypatch, tmp_path, 18e-9)
+    assert stress.main() == 1
+    assert "max_v" not in capsys.readouterr().out
 
 
 def test_command_fails_without_signoff_or_netlist(monkeypatch, tmp_path):

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, deck, environment, instance, log
+from kelbal.bench.frontend import (FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, deck, enable_sources, environment,
+                                   instance, log)
 from kelbal.bench.trim import START, trim
 from kelbal.netlist import NetlistError, Subcircuit, tokens, read_subcircuits
 from kelbal.ngspice import SimulationError, run_batch
@@ -19,6 +20,8 @@ from kelbal.trim import SearchError
 
 # Blocks whose every 1.8 V MOS is held to the limit
 CELLS = ("rbal", "cbal", "cant", "lna")
+# Blocks whose junctions are reported when forward biased
+SWITCHES = ("rbal", "cbal", "cant")
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?")
 KIT = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
@@ -26,10 +29,15 @@ GROUND = {"0", "gnd"}
 TX_PEAK = math.sqrt(8 * 50 * 1e-3)
 STEP = 5e-12
 # The tone runs from the operating point, settles for 20 ns and is read over 20 periods
+# The operating point already holds each open drain at its bias level, so only the small
+# shift that the tone itself causes settles through the 50 kohm bias resistors. A run in
+# which any net's mean level or any device figure still moves more than 5 mV from the
+# window before fails, since its figures would not be the settled ones.
 SETTLE = 20e-9
 PERIODS = 20
 WINDOW = PERIODS / FREQUENCY
 STOP = SETTLE + WINDOW
+MAX_DRIFT = 5e-3
 MODES = {"active": True, "pd": False}
 PAIRS = {"vgd": ("gate", "drain"), "vgs": ("gate", "source"), "vds": ("drain", "source")}
 FIGURES = ("vgd", "vgs", "vds", "vjunction")
@@ -55,6 +63,7 @@ class Reading:
     value: float
     device: str
     terminals: str
+    time: float = math.nan
 
 
 def _instance(words, where):
@@ -157,15 +166,19 @@ def device_stress(device, t, voltages, start, stop):
                 "bulk": node(device.bulk)}
     readings = []
     for figure, (first, second) in PAIRS.items():
-        low, high = measure.extremes(t, terminal[first] - terminal[second], start, stop)
-        readings.append(Reading(figure, max(high, -low), device.name, f"{first}-{second}"))
+        (low, low_time), (high, high_time) = measure.extremes_at(t, terminal[first] - terminal[second], start, stop)
+        if high >= -low:
+            readings.append(Reading(figure, high, device.name, f"{first}-{second}", high_time))
+        else:
+            readings.append(Reading(figure, -low, device.name, f"{first}-{second}", low_time))
 
     # Reverse junction voltage is positive, for NMOS and PMOS alike
     reverse, forward = [], []
     for side in ("drain", "source"):
-        low, high = measure.extremes(t, device.polarity * (terminal[side] - terminal["bulk"]), start, stop)
-        reverse.append(Reading("vjunction", high, device.name, f"{side}-bulk"))
-        forward.append(Reading("vforward", -low, device.name, f"{side}-bulk"))
+        junction = device.polarity * (terminal[side] - terminal["bulk"])
+        (low, low_time), (high, high_time) = measure.extremes_at(t, junction, start, stop)
+        reverse.append(Reading("vjunction", high, device.name, f"{side}-bulk", high_time))
+        forward.append(Reading("vforward", -low, device.name, f"{side}-bulk", low_time))
     readings.append(max(reverse, key=lambda reading: reading.value))
     readings.append(max(forward, key=lambda reading: reading.value))
     return readings
@@ -180,6 +193,49 @@ def worst(readings):
     return chosen
 
 
+def forward_bias(readings, devices):
+    """The largest forward junction voltage of any balance switch."""
+    switches = {device.name for device in devices if device.cell in SWITCHES}
+    candidates = [reading for reading in readings if reading.figure == "vforward" and reading.device in switches]
+    if not candidates:
+        raise ValueError("no forward junction reading of a balance switch")
+    return max(candidates, key=lambda reading: reading.value)
+
+
+def drift(table, nets, readings, earlier):
+    """Largest change from the window before, of a net's mean level or of one device's figure.
+
+    Returns the change in volts and what moved. The means are over whole tone periods, so the
+    tone itself cancels.
+    """
+    t = table["time"]
+    largest = (0.0, "nothing")
+    for net in nets:
+        before = measure.average_current(t, table[net], SETTLE - WINDOW, 1 / FREQUENCY, PERIODS)
+        after = measure.average_current(t, table[net], SETTLE, 1 / FREQUENCY, PERIODS)
+        if abs(after - before) > largest[0]:
+            largest = (abs(after - before), f"mean of {net}")
+    if len(readings) != len(earlier):
+        raise ValueError(f"{len(readings)} readings in the window but {len(earlier)} before it")
+    for now, before in zip(readings, earlier):
+        if (now.figure, now.device) != (before.figure, before.device):
+            raise ValueError(f"readings out of step: {now.device} {now.figure} against {before.device} {before.figure}")
+        if abs(now.value - before.value) > largest[0]:
+            largest = (abs(now.value - before.value), f"{now.figure} of {now.device}")
+    return largest
+
+
+def check_settled(table, devices, readings, mode):
+    """Drift from the window before, which must stay within MAX_DRIFT."""
+    nets = sorted({net for device in devices for net in device.nets()} - {"0"})
+    moved, what = drift(table, nets, readings, readings_over(table, devices, SETTLE - WINDOW, SETTLE))
+    log(f"{mode}: {moved * 1e3:.2f} mV of drift from the window before ({what})")
+    if moved > MAX_DRIFT:
+        raise ValueError(f"{mode}: {what} moved {moved * 1e3:.2f} mV from the window before, "
+                         f"more than {MAX_DRIFT * 1e3:.0f} mV, so the tone has not settled")
+    return moved
+
+
 # Transient run
 def transient_body(vdd, enabled, nets):
     level = vdd if enabled else 0.0
@@ -188,11 +244,8 @@ def transient_body(vdd, enabled, nets):
         "* TX tone at 0 dBm available, antenna quiet",
         f"Vtx txs 0 dc 0 sin(0 {TX_PEAK:.5f} {FREQUENCY:.4e})",
         "Vant ants 0 dc 0",
-        "* Enables through 1 kohm",
-        f"Vbias_en sbias_en 0 dc {level}",
-        "Rbias_en sbias_en bias_en 1k",
-        f"Vlna_en slna_en 0 dc {level}",
-        "Rlna_en slna_en lna_en 1k",
+        "* Enables through their register buffers",
+        *enable_sources(level),
         ".option method=gear",
         ".control",
     ]
@@ -228,15 +281,16 @@ def readings_over(table, devices, start, stop):
 def write_readings(path, readings, devices):
     """Every device's figures in one table, highest first."""
     cells = {device.name: device.cell for device in devices}
-    lines = ["device,cell,figure,volts,terminals"]
+    lines = ["device,cell,figure,volts,terminals,time_ns"]
     for reading in sorted(readings, key=lambda reading: -reading.value):
-        fields = (reading.device, cells[reading.device], reading.figure, f"{reading.value:.4f}", reading.terminals)
+        fields = (reading.device, cells[reading.device], reading.figure, f"{reading.value:.4f}", reading.terminals,
+                  f"{reading.time * 1e9:.3f}")
         lines.append(",".join(fields))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def stress_mode(settings, code, vdd, mode, devices):
-    """Worst reading of each figure in one mode, and the chip supply's peak."""
+    """Worst reading of each figure in one mode, the forward junction voltage and the chip supply's peak."""
     folder = Path(settings["SIGNOFF_DIR"])
     log(f"{mode}: {STOP * 1e9:.0f} ns of TX tone")
     table = run_mode(settings, code, vdd, MODES[mode], devices, folder / mode)
@@ -249,13 +303,10 @@ def stress_mode(settings, code, vdd, mode, devices):
     for reading in stresses[:8]:
         log(f"  {reading.device} {reading.terminals} {reading.value:.4f} V")
 
-    # Compare with the window before to show that the tone has settled
-    chosen = worst(readings)
-    earlier = worst(readings_over(table, devices, SETTLE - WINDOW, SETTLE))
-    drift = max(abs(chosen[figure].value - earlier[figure].value) for figure in FIGURES)
-    log(f"{mode}: worst figures moved {drift * 1e3:.1f} mV or less from the window before")
+    # Fail unless every level and figure has settled
+    check_settled(table, devices, readings, mode)
     _, supply = measure.extremes(table["time"], table["vdd"] - table["vss"], SETTLE, STOP)
-    return chosen, supply
+    return worst(readings), forward_bias(readings, devices), supply
 
 
 def main():
@@ -274,9 +325,9 @@ def main():
         code = trim(front_end).code
         log(f"code {code}")
 
-        results, supply = {}, {}
+        results, forward, supply = {}, {}, {}
         for mode in MODES:
-            results[mode], supply[mode] = stress_mode(settings, code, vdd, mode, devices)
+            results[mode], forward[mode], supply[mode] = stress_mode(settings, code, vdd, mode, devices)
     except (SimulationError, SearchError, ValueError) as exc:
         log(f"stress failed: {exc}")
         return 1
@@ -291,10 +342,15 @@ def main():
             if largest is None or reading.value > largest[1].value:
                 largest = (mode, reading)
     print(f"max_v = {largest[1].value:.4f}")
-    log(f"max: {largest[1].device} {largest[1].terminals} {largest[1].value:.4f} V ({largest[0]})")
-    forward = max((results[mode]["vforward"] for mode in MODES), key=lambda reading: reading.value)
-    print(f"vforward_v = {forward.value:.4f}")
-    log(f"vforward: {forward.device} {forward.terminals} {forward.value:.4f} V")
+    log(f"max: {largest[1].device} {largest[1].terminals} {largest[1].value:.4f} V ({largest[0]}, "
+        f"{largest[1].time * 1e9:.3f} ns)")
+    for mode in MODES:
+        print(f"vforward_{mode}_v = {forward[mode].value:.4f}")
+    highest = max(MODES, key=lambda mode: forward[mode].value)
+    reading = forward[highest]
+    print(f"vforward_v = {reading.value:.4f}")
+    log(f"vforward: {reading.device} {reading.terminals} {reading.value:.4f} V ({highest}, "
+        f"{reading.time * 1e9:.3f} ns)")
     for mode in MODES:
         print(f"vsupply_{mode}_v = {supply[mode]:.4f}")
     print(f"devices = {len(devices)}")
