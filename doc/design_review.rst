@@ -205,6 +205,118 @@ it is no longer listed as open.
      - rbal bench at ss_hot and ff_hot with the port at 0 V and at plus and minus
        1.455 mV (scratch copies of benches/rbal.sp, not kept in CI)
 
+Review of the third release
+---------------------------
+
+The third release was read as a designer reads it (a clean-clone CI run, every block's
+netlist, the benches and their measurements, the datasheet's curves, and trims of the
+extracted front end against antennas other than 50 ohm), and one reviewer who had no
+part in the design read the netlists and benches for figures that could pass while the
+circuit fails. The plan for the widened balance network was then reviewed on its own
+(findings 26 to 30). Findings 26 to 29 belong to the widened network and are not built
+yet. The coverage bench meets finding 30 already. The runs named below are ``signoff
+sim`` runs of the fourth release's benches on the drawn arrays' extraction unless the
+row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The trim search returned no code where the null lay just past an array end,
+       even when the best code was usable (antennas of VSWR 1.3 to 1.5 reached about
+       43 dB and still failed as no null in range).
+     - medium
+     - The search always returns its best code with that code's own error, and names
+       the arrays whose null lies past their end (out_of_range). The isolation figure
+       judges the code. The trim bench prints out_of_range, and the coverage bench
+       counts the out-of-range trims on each circle.
+     - tests/test_trim.py (a null one R_BAL LSB past either end returns the end code
+       with its own error and at least 50 dB; the beyond-the-end tests now check the
+       flag; a null inside is not flagged); trim and coverage benches
+   * - 20
+     - Every code and enable pin was driven from sources tied to board ground, so the
+       devices they drive read the downbond bounce as stress.
+     - low
+     - Every code and enable pin of every bench is driven from a board source through
+       1 kohm into a kit sky130_fd_sc_hd__buf_2 on the chip's own vdd and vss
+       (kelbal/register.py writes the cell from the kit into the build). In the
+       sequencer benches the enables come from wake_seq itself. device_stress at ff_hot
+       moved from 2.009 to 2.0087 V, so the bounce was not what set it, and the row
+       stays open: the worst device is still a closed R_BAL switch, gate at the 1.98 V
+       supply and drain dipping to -27 mV.
+     - stress bench at tt and ff_hot (1.8264 and 2.0087 V); at tt the trim chose the
+       same code as before (147, 8, 18), its isolation at the null moved from 57.9 to
+       60.2 dB and the largest R_BAL step from 0.167 to 0.175 ohm
+   * - 21
+     - An open R_BAL drain sits at the DC level of BAL, so the TX swing forward-biases
+       its junction on every trough, and no figure reported it while the plan said
+       every junction stays reversed.
+     - low
+     - The stress bench prints vforward_v, the largest forward junction voltage of any
+       balance switch, active and powered down (0.231 to 0.236 V, an open R_BAL bit-5
+       drain, powered down), and the datasheet says what it is and why it is harmless
+       at 0 dBm. The text that every junction stays reversed now names the capacitor
+       arrays only.
+     - stress bench at every corner; tests/test_stress.py
+   * - 22
+     - The stress bench read its window 20 to 30 ns after the tone started while an
+       open C_ANT bit-4 drain settles with a time constant of about 18 ns, and its
+       drift was only logged.
+     - low
+     - The run fails when any net's mean over whole periods, or any device figure,
+       moves by more than 5 mV from the window before. The tone starts from a DC
+       operating point that already holds every open drain at its bias, so the time
+       constant acts only on the small shift that the tone itself causes. The drift
+       read 0.09 to 0.53 mV active and 1.10 to 1.87 mV powered down over the corners.
+     - stress bench; tests/test_stress.py (4 mV passes, 6 mV and an 18 ns settle fail)
+   * - 23
+     - The stability bench kicked the front end at mid-scale codes, which put 56 to
+       80 fF more on BAL than the trimmed codes. Reading it for this finding also
+       showed that its kick went into a top-level node named bal, which the top level
+       does not bring out, so the kick reached ANT alone.
+     - low
+     - The stability bench is a command bench that trims at its corner first and then
+       kicks the real BAL node (xdut.bal) against ANT. It runs the trapezoidal rule at
+       a 12.5 ps step from a kick at 5 ns to 65.5 ns, which agrees with gear at 2 ps
+       within 0.25 dB of decay and 0.32% of first peak at tt.
+     - stability bench (lna_stability) at every corner: -133.2, -127.3, -125.0 and
+       -141.4 dB at tt, ss_cold, ss_hot and ff_hot
+   * - 24
+     - The ANT pad carried 0.30 pF of fixed MIM in two elements, while the datasheet
+       showed only the C_ANT array.
+     - low
+     - One fixed MIM of 11.84 by 11.84 um in a pad subcircuit beside the pad's wiring
+       estimate. The cant bench measures that shunt on a port of its own and prints
+       pad_fixed_pf and pad_code0_pf (0.368 and 0.543 pF at tt), and the datasheet
+       gives them beside C_ANT's span.
+     - cant bench; datasheet, Antenna pad; tests/test_arrays.py
+   * - 25
+     - The kelbal configuration's run times added up to about 270 CPU-minutes, more
+       than a 2-core machine can give within CI's 120 minutes.
+     - high
+     - {{cost_fix}}
+     - {{cost_run}}
+   * - 30
+     - Checking the composed coverage against transistor trims by isolation alone
+       fails spuriously, and a check at tt alone never looks at ff_hot or the range
+       ends.
+     - medium
+     - The coverage bench compares the complex TX and ANT gains of the composition
+       with transistor AC runs at the transistor trim's code and at plus and minus 2
+       LSB of each array, at tt and ff_hot, for the antenna that needs the highest
+       R_BAL and the two capacitance extremes, within 1 dB and 5 degrees, and fails
+       otherwise. The composed arrays are biased at the front end's own DC levels, and
+       the capacitor arrays are tabulated at every code, because drain-to-drain
+       coupling in their extraction keeps their bits from adding.
+     - coverage bench at tt and ff_hot (0.002 dB and 0.004 degrees at worst);
+       tests/test_coverage.py
+
 Crossed corners
 ---------------
 

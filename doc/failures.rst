@@ -298,6 +298,12 @@ Attempts
       through the on-resistance, and the rest read 1.981 to 2.000 V, across the supply
       or driven from the board-referenced sources.
 
+   4. Every code and enable pin driven from a kit buffer on the chip's own vdd and vss
+      instead of board-referenced sources (``signoff sim`` stress runs of the fourth
+      release). max_v at ff_hot moved from 2.009 to 2.0087 V, set by the same closed
+      R_BAL switch (bit 2, gate at the 1.98 V supply, drain dipping to -27 mV), so the
+      bounce read through the board-referenced drivers was not what set the row.
+
    The row stays printed as unmet at ff_hot with its best figure, on the pending list.
    It is met at tt, ss_cold and ss_hot. A closed R_BAL switch could be kept inside the
    supply only by a gate drive below vdd or a much wider switch, and the supply ripple
@@ -392,3 +398,47 @@ Cause
 Fix
    None in this release. Because the supply bench must simulate the routed netlist, the
    flow stays in the build. The supply bench remains the critical path.
+
+Stability kick into a node that the top level does not bring out
+-----------------------------------------------------------------
+
+Symptom
+   Moving the stability bench into a command bench at the trimmed code showed that the
+   old deck's operating point put its node bal at exactly 0 V, apart from the real BAL
+   node xdut.bal.
+
+Cause
+   The deck connected its kick source from bal to ant at the top level, but kelbal
+   keeps BAL inside, so the top-level bal was a node of its own that only the source
+   touched. The kick therefore charged ANT alone, single-ended, and the ring figures of
+   the first three releases come from that kick at mid-scale codes.
+
+Fix
+   The kick runs from xdut.bal to ant, and the bench checks in the operating point that
+   it drives the real BAL node. At the trimmed code the ring reads -125.0 to -141.4 dB
+   over the corners (``signoff sim`` stability runs), so the row was met either way.
+
+Composed arrays that did not add up
+-----------------------------------
+
+Symptom
+   The coverage bench's first composition, with each array's admittance taken as the
+   all-open admittance plus the sum of each closed bit's change, missed the transistor
+   runs by 0.51 dB and 3.2 degrees, and at the 50 ohm null the TX gain by 7.9 dB and
+   13 degrees at tt (scratch runs of the bench while it was built).
+
+Cause
+   Two causes. The extracted C_BAL and C_ANT arrays couple drain to drain by up to
+   12 fF (C_ANT bits 3 and 4), so a closed bit changes its neighbours' open residue and
+   the bits do not add: the sum read 5.2% high for C_ANT and 6.9% high for C_BAL at
+   code 31. And the block runs biased the arrays at the board's 1.8 V, while the chip's
+   own vdd to vss sits 1.2 mV lower, which moves a closed switch by about 1e-4, enough
+   to spoil a null deeper than 60 dB.
+
+Fix
+   C_BAL and C_ANT are tabulated at all 32 codes, and R_BAL keeps the sum over its bits,
+   which add within 2e-5. The front end with ports is solved first, and the arrays run
+   at its own supply and port levels. The check now agrees within 0.002 dB and 0.004
+   degrees at tt and ff_hot, and within 0.52 dB and 4.3 degrees at tt for nulls of 65 to
+   76 dB placed by hand with R_BAL at 511.
+

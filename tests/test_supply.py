@@ -1,5 +1,7 @@
 """Tests of the supply bench's current figures on synthetic records."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -68,3 +70,49 @@ def test_bias_on_in_powerdown_window_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         supply.figures(tmp_path)
+
+
+def test_only_the_supply_figures_powered_down_runs_are_read(tmp_path):
+    print("figures: the active run alone")
+    write_record(tmp_path / "supply_active.txt", 2.2e-6, [150e-9], 1.05e-6, lambda t: t > 0.3e-6,
+                 lambda t: 8e-3 + 0 * t)
+    values = supply.figures(tmp_path, ("active",))
+    assert set(values) == {"idd_active_ma", "ring_active_ua"}
+
+
+def test_rows_choose_the_runs_at_each_corner():
+    print("limits: active at tt, powered down at ff_hot")
+    corners = supply.judged_corners()
+    print(corners)
+    assert supply.modes_at("tt", corners) == ("active",)
+    assert supply.modes_at("ff_hot", corners) == ("pd",)
+    assert supply.modes_at("ss_cold", corners) == ("active", "pd")
+
+
+def test_row_without_corners_runs_everywhere(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "a"\nfigure = "supply.idd_active_ma"\n'
+                    '[[spec]]\nname = "b"\nfigure = "supply.idd_pd_ua"\ncorners = ["ff_hot"]\n')
+    corners = supply.judged_corners(path)
+    assert supply.modes_at("tt", corners) == ("active",)
+    assert supply.modes_at("ff_hot", corners) == ("active", "pd")
+
+
+def test_missing_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "a"\nfigure = "supply.idd_active_ma"\n')
+    with pytest.raises(ValueError, match="no row"):
+        supply.judged_corners(path)
+
+
+def test_runs_hold_their_windows():
+    print("timeline: window after ready, 2 us of power-down")
+    assert supply.stop_time("active") - supply.PERIODS * PERIOD == pytest.approx(supply.ACTIVE_START)
+    assert supply.stop_time("pd") - supply.SLEEP > supply.POWER_DOWN_S
+    assert supply.ACTIVE_START - supply.WAKE > 0.9e-6
+    assert supply.SLEEP - supply.WAKE > 0.9e-6
+    deck = "\n".join(supply.body(VDD, "active"))
+    corners = re.findall(r"(\S+) [01]m", deck)
+    assert float(corners[0]) < supply.ACTIVE_START
+    assert float(corners[-1]) >= supply.stop_time("active") - 1e-12
+    assert "Vgrid" not in "\n".join(supply.body(VDD, "pd"))

@@ -23,11 +23,14 @@ TX_PEAK = math.sqrt(8 * 50 * 1e-3)
 ANT_PEAK = math.sqrt(8 * 50 * 1e-6)
 RESET_RELEASE = 40e-9
 PD_FALL = 100e-9
-# Tones start once ready is up, settle for 10 ns and are read over 40 ns
-TONES_START = 1.10e-6
+# Tones start once ready is up, about 0.87 us after pd falls, settle for 10 ns and are
+# read over 40 ns
+TONES_START = 1.0e-6
 SETTLE = 10e-9
 WINDOW = 40e-9
-# Time step while the tones run; the wake-up before them runs at up to 1 ns
+# Breakpoint spacing while the tones run, which holds the steps at 4 to 16 ps; the
+# wake-up before them runs at up to 1 ns. Twice the spacing reads the isolation 5 dB
+# low at tt, so the spacing stays at 40 ps.
 STEP = 40e-12
 COARSE = 1e-9
 TAIL = "v(xdut.xlna.tail)"
@@ -58,19 +61,52 @@ def transient_body(vdd):
         "* Tones after ready",
         f"Vtx txs 0 dc 0 sin(0 {TX_PEAK:.5f} {TX_FREQUENCY:.4e} {TONES_START:.4e})",
         f"Vant ants 0 dc 0 sin(0 {ANT_PEAK:.5f} {ANT_FREQUENCY:.4e} {TONES_START:.4e})",
-        "* Breakpoints every 40 ps from the tones on hold the step near 10 ps, so the",
-        "* wake-up before them can run at a long step",
+        "* Breakpoints from the tones on hold the step short, so the wake-up before",
+        "* them can run at a long step",
         f"Vgrid grid 0 pwl(\n+ {grid(TONES_START, stop)})",
         "Rgrid grid 0 1k",
         ".option method=gear",
         ".control",
-        "save outp outn ready lna_en bias_en xdut.xlna.tail",
+        "save outp outn ready xdut.xlna.tail",
         f"tran {COARSE:.1e} {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata duplex.txt v(outp) v(outn) v(ready) {TAIL}",
         ".endc",
     ]
+
+
+def figures(path, vdd):
+    """Isolation, antenna gain, tail swing and ready time from the duplex record."""
+    table = measure.read_table(path, ["v(outp)", "v(outn)", "v(ready)", TAIL])
+    time_points, ready = table["time"], table["v(ready)"]
+    output = table["v(outp)"] - table["v(outn)"]
+
+    # Check that the sequencer finished before the tones
+    ready_at_tones = float(np.interp(TONES_START, time_points, ready))
+    if ready_at_tones < vdd / 2:
+        raise ValueError(f"ready is {ready_at_tones:.2f} V when the tones start")
+    rising = time_points[np.argmax(ready > vdd / 2)]
+
+    start = TONES_START + SETTLE
+    tx_tone = measure.tone_phasor(time_points, output, TX_FREQUENCY, start, start + WINDOW)
+    ant_tone = measure.tone_phasor(time_points, output, ANT_FREQUENCY, start, start + WINDOW)
+
+    # Read the tail sink's swing over the same window
+    window = (time_points >= start) & (time_points <= start + WINDOW)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("no tail samples in the tone window")
+    tail = table[TAIL][window]
+
+    tx_gain = abs(tx_tone) / TX_PEAK
+    ant_gain = abs(ant_tone) / ANT_PEAK
+    return {
+        "isolation_db": 20 * math.log10(ant_gain / tx_gain),
+        "ant_gain_db": 20 * math.log10(ant_gain),
+        "tail_min_v": float(tail.min()),
+        "tail_max_v": float(tail.max()),
+        "ready_ns": (rising - PD_FALL) * 1e9,
+    }
 
 
 def main():
@@ -89,43 +125,16 @@ def main():
             settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], code, vdd, transient_body(vdd), "kelbal duplex"
         )
         run_batch(text, folder / "duplex", name="duplex")
-        table = measure.read_table(folder / "duplex" / "duplex.txt", ["v(outp)", "v(outn)", "v(ready)", TAIL])
+        values = figures(folder / "duplex" / "duplex.txt", vdd)
     except (SimulationError, SearchError, ValueError) as exc:
         log(f"duplex failed: {exc}")
         return 1
 
-    time_points, ready = table["time"], table["v(ready)"]
-    output = table["v(outp)"] - table["v(outn)"]
-
-    # Check that the sequencer finished before the tones
-    ready_at_tones = float(np.interp(TONES_START, time_points, ready))
-    if ready_at_tones < vdd / 2:
-        log(f"duplex failed: ready is {ready_at_tones:.2f} V when the tones start")
-        return 1
-    rising = time_points[np.argmax(ready > vdd / 2)]
-
-    start = TONES_START + SETTLE
-    try:
-        tx_tone = measure.tone_phasor(time_points, output, TX_FREQUENCY, start, start + WINDOW)
-        ant_tone = measure.tone_phasor(time_points, output, ANT_FREQUENCY, start, start + WINDOW)
-    except ValueError as exc:
-        log(f"duplex failed: {exc}")
-        return 1
-
-    # Read the tail sink's swing over the same window
-    window = (time_points >= start) & (time_points <= start + WINDOW)
-    if np.count_nonzero(window) < 2:
-        log("duplex failed: no tail samples in the tone window")
-        return 1
-    tail = table[TAIL][window]
-
-    tx_gain = abs(tx_tone) / TX_PEAK
-    ant_gain = abs(ant_tone) / ANT_PEAK
-    print(f"isolation_db = {20 * math.log10(ant_gain / tx_gain):.3f}")
-    print(f"ant_gain_db = {20 * math.log10(ant_gain):.3f}")
-    print(f"tail_min_v = {tail.min():.4f}")
-    print(f"tail_max_v = {tail.max():.4f}")
-    print(f"ready_ns = {(rising - PD_FALL) * 1e9:.1f}")
+    print(f"isolation_db = {values['isolation_db']:.3f}")
+    print(f"ant_gain_db = {values['ant_gain_db']:.3f}")
+    print(f"tail_min_v = {values['tail_min_v']:.4f}")
+    print(f"tail_max_v = {values['tail_max_v']:.4f}")
+    print(f"ready_ns = {values['ready_ns']:.1f}")
     print(f"code_rb = {code.rb}")
     print(f"code_cb = {code.cb}")
     print(f"code_ca = {code.ca}")

@@ -1,13 +1,16 @@
 """Supply bench: active and powered-down current of the front end woken by its sequencer."""
 
+import math
+import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from kelbal.bench.duplex import SEQUENCER
-from kelbal.bench.frontend import deck, environment, log
+from kelbal.bench.frontend import ROOT, deck, environment, log
 from kelbal.measure import average_current, crossing, read_table, ring_amplitude
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import Code
@@ -19,14 +22,26 @@ RING_LIMIT_A = 0.1e-6
 
 # Mid-scale balance code
 CODE = Code(256, 16, 16)
-RESET_RELEASE = 100e-9
-WAKE = 150e-9
-SLEEP = 1.25e-6
-# Run lengths and step limits. At 1 ns the period averages of 8 mA wander by 0.1 uA,
-# as large as the ring that they must show, so the active run is held to 0.25 ns. At
-# about 1 uA the powered-down run can take 1 ns.
-RUNS = {"active": (2.2e-6, 0.25e-9), "pd": (3.3e-6, 1e-9)}
+RESET_RELEASE = 40e-9
+WAKE = 80e-9
+
+# Ready rises about 0.85 us after pd falls. The active window starts 170 ns later, by
+# when the period averages have settled to a few nA, and the powered-down run sleeps
+# 70 ns after ready.
+ACTIVE_START = 1.1e-6
+SLEEP = 1.0e-6
+
+# Time steps. At 1 ns the period averages of 8 mA wander by 0.1 uA, as large as the ring
+# that they must show, so the active window holds breakpoints every 1 ns, which keep
+# its steps at 0.1 to 0.4 ns. About 1 uA in power-down leaves the averages well under
+# the ring limit at 1 ns, and so does the wake-up before either window.
+STEP = 1e-9
+ACTIVE_GRID = 1e-9
 COLUMNS = "v(pd) v(bias_en) v(ready) i(vsupply)"
+
+# Figure of each run, as the specification rows name it
+LIMITS = ROOT / "signoff" / "kelbal.limits.toml"
+FIGURES = {"active": "supply.idd_active_ma", "pd": "supply.idd_pd_ua"}
 
 
 def period_averages(t, current, start):
@@ -83,21 +98,63 @@ def powerdown_figures(path):
     return {"ring_ua": ring * 1e6, "idd_pd_ua": off * 1e6}
 
 
-def figures(folder):
-    """Return both currents and both rings from the two runs of the supply bench."""
-    values = active_figures(Path(folder) / "supply_active.txt")
-    values.update(powerdown_figures(Path(folder) / "supply_pd.txt"))
+READERS = {"active": active_figures, "pd": powerdown_figures}
+
+
+def figures(folder, modes=tuple(FIGURES)):
+    """Return the currents and rings from the runs of the supply bench in folder."""
+    values = {}
+    for mode in modes:
+        values.update(READERS[mode](Path(folder) / f"supply_{mode}.txt"))
     return values
+
+
+def judged_corners(path=LIMITS):
+    """Corners at which the specification rows judge each run's figure, None for every corner."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the specification rows in {path} ({error})") from error
+    corners = {}
+    for mode, figure in FIGURES.items():
+        chosen = [row for row in rows if row.get("figure") == figure]
+        if not chosen:
+            raise ValueError(f"no row in {path} judges {figure}")
+        if any("corners" not in row for row in chosen):
+            corners[mode] = None
+        else:
+            corners[mode] = {name for row in chosen for name in row["corners"]}
+    return corners
+
+
+def modes_at(corner, corners):
+    """The runs that a corner needs: those whose figure a row judges there, or both at any other corner."""
+    needed = tuple(mode for mode in FIGURES if corners[mode] is None or corner in corners[mode])
+    return needed or tuple(FIGURES)
+
+
+def stop_time(mode):
+    """End of a run: the last whole active period, or 2 us of power-down after the sleep edge."""
+    if mode == "active":
+        return ACTIVE_START + PERIODS * PERIOD
+    return SLEEP + POWER_DOWN_S + 5e-9
+
+
+def grid(start, stop, spacing):
+    """PWL corners every spacing from start to at least stop, alternating in level."""
+    count = math.ceil((stop - start) / spacing - 1e-9)
+    points = [f"{start + index * spacing:.6e} {index % 2}m" for index in range(count + 1)]
+    return "\n+ ".join(" ".join(points[first:first + 8]) for first in range(0, len(points), 8))
 
 
 def body(vdd, mode):
     """Sources, sequencer and transient of one run; the powered-down run sleeps after ready."""
-    stop, step = RUNS[mode]
+    stop = stop_time(mode)
     high = PERIOD / 2 - 200e-12
     pd = f"0 {vdd} {WAKE:.4e} {vdd} {WAKE + 200e-12:.4e} 0"
     if mode == "pd":
         pd += f" {SLEEP:.4e} 0 {SLEEP + 200e-12:.4e} {vdd}"
-    return [
+    lines = [
         f".include {SEQUENCER}",
         "* TX and antenna quiet",
         "Vtx txs 0 0",
@@ -112,18 +169,27 @@ def body(vdd, mode):
         "Rpd spd pd 1k",
         "* Estimated wire from ready to the radio's logic",
         "Cw_ready ready vss 20f",
+    ]
+    if mode == "active":
+        lines += [
+            "* Breakpoints through the active window only",
+            f"Vgrid grid 0 pwl(\n+ {grid(ACTIVE_START - PERIOD, stop, ACTIVE_GRID)})",
+            "Rgrid grid 0 1k",
+        ]
+    lines += [
         f".save {COLUMNS}",
         ".control",
-        f"tran {step:.3e} {stop:.4e}",
+        f"tran {STEP:.3e} {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata supply_{mode}.txt {COLUMNS}",
         ".endc",
     ]
+    return lines
 
 
-def simulate(settings, vdd, folder):
-    """Run the active and powered-down transients side by side, one thread each."""
+def simulate(settings, vdd, folder, modes):
+    """Run the chosen transients side by side, one thread each."""
     if not SEQUENCER.exists():
         raise SimulationError(f"no routed sequencer netlist {SEQUENCER} (run make seqflow)")
 
@@ -133,8 +199,8 @@ def simulate(settings, vdd, folder):
         run_batch(text, folder, name=f"supply_{mode}", timeout=3600)
         return mode
 
-    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-        for mode in pool.map(run, RUNS):
+    with ThreadPoolExecutor(max_workers=len(modes)) as pool:
+        for mode in pool.map(run, modes):
             log(f"supply: {mode} run done")
 
 
@@ -142,23 +208,28 @@ def main():
     try:
         settings = environment()
         folder = Path(settings["SIGNOFF_DIR"])
-        simulate(settings, float(settings["SIGNOFF_VDD"]), folder)
-        print(f"supply: reading supply_active.txt and supply_pd.txt in {folder}")
-        values = figures(folder)
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        modes = modes_at(corner, judged_corners())
+        log(f"supply: runs at {corner or 'an unnamed corner'}: {', '.join(modes)}")
+        simulate(settings, float(settings["SIGNOFF_VDD"]), folder, modes)
+        print(f"supply: reading {', '.join(f'supply_{mode}.txt' for mode in modes)} in {folder}")
+        values = figures(folder, modes)
     except (SimulationError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
 
     # Hold back an average whose supply ring has not died
-    unsettled = [name for name in ("ring_active_ua", "ring_ua") if values[name] >= RING_LIMIT_A * 1e6]
-    for name in ("ring_active_ua", "ring_ua"):
+    rings = [name for name in ("ring_active_ua", "ring_ua") if name in values]
+    unsettled = [name for name in rings if values[name] >= RING_LIMIT_A * 1e6]
+    for name in rings:
         print(f"{name} = {values[name]:.4g}")
     if unsettled:
         print(f"supply: the ring in {', '.join(unsettled)} is at or above {RING_LIMIT_A * 1e6:g} uA, "
               "so the averages are not taken", file=sys.stderr)
         return 1
     for name in ("idd_active_ma", "idd_pd_ua"):
-        print(f"{name} = {values[name]:.4g}")
+        if name in values:
+            print(f"{name} = {values[name]:.4g}")
     return 0
 
 

@@ -14,7 +14,7 @@ OUTPUTS = ("v(outp)", "v(outn)")
 # Antenna tone of the bench, 77 times the 26 MHz clock, and its envelope over each
 # clock period, so that every window holds one rising and one falling clock edge
 TONE_HZ = 77 * 26e6
-TONE_START = 550e-9
+TONE_START = 396.154e-9
 WINDOW_PERIODS = 77
 
 # Smallest rise over the power-down value that counts as switched on
