@@ -300,8 +300,21 @@ row names the CI run.
      - The kelbal configuration's run times added up to about 270 CPU-minutes, more
        than a 2-core machine can give within CI's 120 minutes.
      - high
-     - {{cost_fix}}
-     - {{cost_run}}
+     - Each transient runs only as long as its measurement needs, at the step that its
+       fastest signal needs. The supply bench runs its active transient only at tt and
+       its powered-down one only at ff_hot, the corners whose rows judge them, and ends
+       each after its window; the wake-up run starts its tone one window before
+       lna_en and ends three tone windows after ready, without a breakpoint grid that
+       changed no time point; the duplex tones start at 1.0 us; the stability bench
+       moved from gear at up to 5 ps over 85 ns to the trapezoidal rule at 12.5 ps over
+       65.5 ns (finding 23). CPU seconds at tt before and after (``signoff sim`` runs):
+       supply 1429 to 401 (638 at ff_hot), wakeup 411 to 388 run side by side, duplex
+       340 to 346, stability 202 to 94 plus its trim. CI prints the configuration's CPU
+       time and the sum of its run times.
+     - CI run of commit 63c4a2d on a clean clone: the kelbal configuration used 98.4
+       CPU-minutes (5775 s user and 129 s system), its run folders' times add up to
+       97.4 min, and it took 17 min 7 s on 8 cores; README, Benchmark;
+       tests/test_signoff_cost.py
    * - 30
      - Checking the composed coverage against transistor trims by isolation alone
        fails spuriously, and a check at tt alone never looks at ff_hot or the range

@@ -442,3 +442,28 @@ Fix
    degrees at tt and ff_hot, and within 0.52 dB and 4.3 degrees at tt for nulls of 65 to
    76 dB placed by hand with R_BAL at 511.
 
+
+Sign-off over its CPU budget
+----------------------------
+
+Symptom
+   The run times of signoff/kelbal.toml in the clean-clone CI run of commit 8f72488
+   added up to about 270 minutes, against the 150 CPU-minutes that let a 2-core machine
+   finish CI within 120 minutes.
+
+Cause
+   The supply bench ran its active and powered-down transients at both corners that
+   judge it, though each row needs only one of them, and each ran well past its window.
+   The stability bench ran three 85 ns transients with gear at up to 5 ps. The wakeup
+   and duplex runs are set by their 2 GHz tones and by the supply ringing after each
+   clock edge. That run also shared the machine with other runs, which lengthened
+   every run folder's time.
+
+Fix
+   The supply bench runs the active transient only at tt and the powered-down one only
+   at ff_hot, and ends each after its window; the wake-up run ends three tone windows
+   after ready; the stability bench runs the trapezoidal rule at 12.5 ps from a kick at
+   5 ns to 65.5 ns. Doubling the duplex bench's breakpoint spacing to 80 ps was tried
+   and reverted, because it read the isolation 5 dB low at tt (51.8 against 56.7 dB in
+   ``signoff sim`` runs). In the clean-clone CI run of commit 63c4a2d the configuration
+   used 98.4 CPU-minutes, and its run folders' times add up to 97.4 min.

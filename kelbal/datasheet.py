@@ -154,6 +154,8 @@ def electrical_table(rows, values, pending):
             where = "one run"
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         status = "met" if met else ("open, see below" if name in pending else "missed")
+        if row.get("stretch"):
+            status = f"stretch goal, {'met' if met else 'not met yet'}"
         lines.append(f"| {parameter} | {limit_text(row)} | {typical_text} | {number(value)} | {unit or row.get('unit', '')} "
                      f"| {where} | {NETLISTS[bench]} | {bench} | {status} |")
     return lines
@@ -305,9 +307,9 @@ def main(argv=None):
                 ("Largest device voltage (V)", ("max_v",), "{:.3f}"),
                 ("Largest forward junction voltage (V)", ("vforward_v",), "{:.3f}")]),
             "coverage": corner_table(run, "coverage", "command.log", [
-                ("VSWR 1.5, share at 40 dB", ("vswr15_fraction",), "{:.2f}"),
+                ("VSWR 1.5, share at 40 dB", ("vswr15_fraction",), "{:.3f}"),
                 ("VSWR 1.5, worst (dB)", ("vswr15_worst_db",), "{:.1f}"),
-                ("VSWR 2.0, share at 40 dB", ("vswr20_fraction",), "{:.2f}"),
+                ("VSWR 2.0, share at 40 dB", ("vswr20_fraction",), "{:.3f}"),
                 ("VSWR 2.0, worst (dB)", ("vswr20_worst_db",), "{:.1f}")]),
             "wakeup": corner_table(run, "wakeup", "post.log", [
                 ("Bias reference (ns)", ("iref_ns",), "{:.0f}"), ("LNA tail (ns)", ("tail_ns",), "{:.0f}"),

@@ -54,6 +54,17 @@ def test_electrical_table_typical_worst_and_status(monkeypatch):
         datasheet.electrical_table(rows, {"a": values["a"], "b": values["b"]}, set())
 
 
+def test_stretch_rows_say_so(monkeypatch):
+    print("datasheet: a stretch row reads as a stretch goal, met or not")
+    monkeypatch.setattr(datasheet, "PARAMETERS", [("d", "D"), ("e", "E")])
+    rows = {"d": {"figure": "coverage.d", "min": 0.9, "stretch": True},
+            "e": {"figure": "coverage.e", "min": 0.8, "stretch": True}}
+    values = {"d": [("tt", 0.3125, "", "extracted")], "e": [("tt", 0.875, "", "extracted")]}
+    lines = datasheet.electrical_table(rows, values, set())
+    assert lines[2].endswith("| coverage | stretch goal, not met yet |")
+    assert lines[3].endswith("| coverage | stretch goal, met |")
+
+
 def test_printed_figures(tmp_path):
     print("datasheet: figures printed by a bench")
     path = tmp_path / "command.log"

@@ -24,73 +24,114 @@ the switches' own parasitics.
 
 ## Results
 
-The extracted figures come from the `.ci/run` of commit fb9c0d4 on a clean clone on
-2026-12-20 (the run of commit 3ee991d gave the same figures), which simulates the three arrays from their capacitance extraction, the
-LNA, bias and coil as schematics and the sequencer as its routed netlist. It ended
-SIGNOFF PASS for rbal, cbal and cant and SIGNOFF OPEN for kelbal, with every row met
-except device_stress at ff_hot, which is on the pending list. The schematic figures
-come from earlier `signoff sim signoff/kelbal.toml trim --schematic`, `duplex
---schematic`, `rbal --schematic` and `cant --schematic` runs on the same circuits, with
-the arrays as schematics and none of their wiring. "Worst" is the worst value over the
-row's corners (and, for mismatch rows, its ten seeded samples at tt). The datasheet,
-doc/datasheet.md, gives the same run's figures with their typical values and curves.
+Every figure below comes from the `.ci/run` of commit 63c4a2d on a clean clone on
+2026-12-20, which simulates the three arrays from their capacitance extraction, the
+LNA, bias and coil as schematics and the sequencer as its routed netlist, with every
+code and enable pin driven from a kit buffer (sky130_fd_sc_hd__buf_2) on the chip's own
+vdd and vss, as the radio's register would drive them. It ended SIGNOFF PASS for rbal,
+cbal and cant and SIGNOFF OPEN for kelbal, with every row met except device_stress at
+ff_hot, which is on the pending list. "Worst" is the worst value over the row's corners
+(and, for mismatch rows, its ten seeded samples at tt). Schematic-only runs were not
+repeated in this release. The datasheet, doc/datasheet.md, gives the same run's figures
+with their typical values and curves.
 
-| Figure | Limit | Schematic, worst | Extracted: tt | ss_cold | ss_hot | ff_hot | Extracted, worst |
-|---|---|---|---|---|---|---|---|
-| Isolation at 2.0 GHz, code trimmed at the corner (dB) | at least 40, stretch 45 | 63.8 | 57.9 | 66.4 | 67.2 | 69.8 | 57.9 |
-| Isolation over mismatch, 10 samples at tt (dB) | at least 40 | 55.9 | 59.4 to 81.3 |  |  |  | 59.4 |
-| Worst isolation, 1.94 to 2.06 GHz (dB) | at least 30 | 49.8 | 49.7 | 49.5 | 50.6 | 50.4 | 49.5 |
-| Band isolation over mismatch (dB) | at least 30 | 49.7 | 49.4 to 50.7 |  |  |  | 49.4 |
-| TX-to-ANT insertion loss (dB) | at most 4.0 | 3.52 | 3.60 | 3.72 | 3.73 | 3.50 | 3.73 |
-| Cascade noise figure at 2.0 GHz (dB) | at most 9, stretch 6.5 at tt | 6.76 | 5.87 | 5.16 | 6.74 | 6.65 | 6.74 |
-| Duplex isolation, woken by wake_seq (dB) | at least 40 | 55.5 | 55.2 | 57.6 | 57.5 | 56.7 | 55.2 |
-| Wake-up to 1% settling (ns) | at most 1000 | not run | 609 | 611 | 576 | 579 | 611 |
-| Supply current, active (mA) | at most 12 at tt | not run | 8.41 |  |  |  | 8.41 |
-| Supply current, powered down, routed sequencer (uA) | at most 5 at ff_hot | not run |  |  |  | 1.172 | 1.172 |
-| Bias reference after supply ramps (uA) | at least 20 | not run | 51.5 | 35.2 | 50.9 | 74.6 | 35.2 |
-| Bias loop return ratio (dB) | at most -3 | not run | -5.61 | -5.61 | -5.72 | -5.47 | -5.47 |
-| LNA ring 50 to 60 ns after a kick (dB) | at most -40 | not run | -133.2 | -127.6 | -125.5 | -141.4 | -125.5 |
-| Largest switch or LNA device voltage, TX on (V) | at most 1.98 (project row) | not run | 1.826 | 1.647 | 1.656 | 2.009 | 2.009 |
-| Lowest R_BAL at 2.0 GHz (ohm) | at most 60 at tt | 58.35 | 58.35 |  |  |  | 58.35 |
-| Highest R_BAL at 2.0 GHz (ohm) | at least 100 at tt | 109.37 | 108.89 |  |  |  | 108.89 |
-| Largest R_BAL step, 60 to 100 ohm (ohm) | at most 0.25 at tt | 0.224 | 0.167 |  |  |  | 0.167 |
-| C_ANT at code 0 (pF) | at most 0.2 at tt | 0.081 | 0.176 |  |  |  | 0.176 |
-| C_ANT at code 31 (pF) | at least 0.6 at tt | 0.618 | 0.674 |  |  |  | 0.674 |
-| Model against transistors, isolation at 1.94 and 2.06 GHz (dB) | at most 2 | | 0.64 | 0.42 | 0.49 | 1.49 | 1.49 |
-| wake_seq bench failures and unknown outputs after reset | 0 and 0 | | 0 and 0 (RTL and gates, one run) | | | | 0 and 0 |
-| wake_seq setup and hold slack, slow and fast corners (ns) | at least 0 | | 8.81 and 0.235 (routed, one run) | | | | 0.235 |
-| wake_seq routing violations | 0 | | 0 (one run) | | | | 0 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| Isolation at 2.0 GHz, code trimmed at the corner (dB) | at least 40, stretch 45 | 60.2 | 74.3 | 63.4 | 74.8 | 60.2 |
+| Isolation over mismatch, 10 samples at tt (dB) | at least 40 | 59.0 to 72.4 |  |  |  | 59.0 |
+| Worst isolation, 1.94 to 2.06 GHz (dB) | at least 30 | 50.1 | 50.3 | 50.4 | 50.4 | 50.1 |
+| Band isolation over mismatch (dB) | at least 30 | 48.8 to 50.6 |  |  |  | 48.8 |
+| TX-to-ANT insertion loss (dB) | at most 4.0 | 3.60 | 3.74 | 3.91 | 3.59 | 3.91 |
+| Cascade noise figure at 2.0 GHz (dB) | at most 9, stretch 6.5 at tt | 5.87 | 5.16 | 6.75 | 6.66 | 6.75 |
+| Duplex isolation, woken by wake_seq (dB) | at least 40 | 57.0 | 64.9 | 59.4 | 59.2 | 57.0 |
+| Wake-up to 1% settling (ns) | at most 1000 | 610 | 612 | 577 | 580 | 612 |
+| Supply current, active (mA) | at most 12 at tt | 8.41 |  |  |  | 8.41 |
+| Supply current, powered down, routed sequencer (uA) | at most 5 at ff_hot |  |  |  | 1.183 | 1.183 |
+| Bias reference after supply ramps (uA) | at least 20 | 51.5 | 35.2 | 50.9 | 74.6 | 35.2 |
+| Bias loop return ratio (dB) | at most -3 | -5.61 | -5.61 | -5.72 | -5.47 | -5.47 |
+| LNA ring 50 to 60 ns after a kick, at the trimmed code (dB) | at most -40 | -133.2 | -127.3 | -125.0 | -141.4 | -125.0 |
+| Largest switch or LNA device voltage, TX on (V) | at most 1.98 (project row) | 1.826 | 1.647 | 1.653 | 2.009 | 2.009 |
+| Largest forward junction voltage of a balance switch, TX on (V) | none | 0.236 | 0.235 | 0.231 | 0.236 | 0.236 |
+| Lowest R_BAL at 2.0 GHz (ohm) | at most 60 at tt | 58.35 |  |  |  | 58.35 |
+| Highest R_BAL at 2.0 GHz (ohm) | at least 100 at tt | 108.89 |  |  |  | 108.89 |
+| Largest R_BAL step, 60 to 100 ohm (ohm) | at most 0.25 at tt | 0.175 |  |  |  | 0.175 |
+| C_ANT at code 0 (pF) | at most 0.2 at tt | 0.176 |  |  |  | 0.176 |
+| C_ANT at code 31 (pF) | at least 0.6 at tt | 0.674 |  |  |  | 0.674 |
+| ANT pad shunt, and the pad's total at C_ANT code 0 (pF) | none | 0.368 and 0.543 |  |  |  |  |
+| Model against transistors, isolation at 1.94 and 2.06 GHz (dB) | at most 2 | 0.26 | 0.08 | 0.40 | 1.16 | 1.16 |
+| Share of the VSWR 1.5 circle nulled to 40 dB | stretch, at least 0.9 | 0.3125 | 0.5 | 0.5625 | 0.125 | 0.125 |
+| Share of the VSWR 2.0 circle nulled to 40 dB | stretch, at least 0.8 | 0 | 0 | 0 | 0 | 0 |
+| wake_seq bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 (RTL and gates, one run) | | | | 0 and 0 |
+| wake_seq setup and hold slack, slow and fast corners (ns) | at least 0 | 8.81 and 0.235 (routed, one run) | | | | 0.235 |
+| wake_seq routing violations | 0 | 0 (one run) | | | | 0 |
 
-The trim search chose R_BAL codes 147, 215, 277 and 72 (of 511), C_BAL codes 8, 8, 9
-and 6 (of 31) and C_ANT codes 18, 14, 14 and 23 (of 31) at tt, ss_cold, ss_hot and
-ff_hot on the extraction, so every array keeps room on both sides.
+The trim search chose R_BAL codes 147, 213, 272 and 69 (of 511), C_BAL codes 8, 9, 17
+and 14 (of 31) and C_ANT codes 18, 15, 19 and 27 (of 31) at tt, ss_cold, ss_hot and
+ff_hot, and no trim ended out of range. At ss_hot the search found its deepest null on
+the branch with more capacitance at both coil ends (C_BAL 17 and C_ANT 19, 63.4 dB,
+where R_BAL 277, C_BAL 9 and C_ANT 14 gave 58.5 dB), so the insertion loss there rose from 3.73 to
+3.91 dB, 0.09 dB inside its limit. The search minimises the bridge error alone, and
+several pairs of C_BAL and C_ANT codes null the bridge.
 
-Extraction adds 51.5 fF of wiring at BAL (R_BAL and C_BAL) and 55.9 fF at
-ANT (C_ANT), against the 20 fF each that the top level estimated inside the core before
-it was drawn (trim bench, wire_bal_ff and wire_ant_ff beside wire_bal_estimate_ff and
-wire_ant_estimate_ff). The top level keeps its estimates for the pads and the routing
-outside the core (80 fF at ANT, 30 fF at BAL).
+Extraction adds 51.5 fF of wiring at BAL (R_BAL and C_BAL) and 55.9 fF at ANT (C_ANT)
+inside the core (trim bench, wire_bal_ff and wire_ant_ff). The top level keeps its
+estimates for the pads and the routing outside the core (80 fF at ANT, 30 fF at BAL).
+The ANT pad carries one fixed 0.29 pF MIM beside that 80 fF, 0.368 pF in all at tt, and
+0.543 pF with C_ANT at code 0 (cant bench).
 
 Some figures miss limits at corners where no row judges them. The active current is
-12.57 mA at ff_hot, where the LNA tail follows the higher reference current (the
-limit is given at tt). On the extraction the largest R_BAL step is 0.222 ohm at ss_hot
-and 0.332 ohm at ff_hot, and C_ANT spans 0.165 to 0.573 pF at ff_hot (`signoff sim`
-rbal and cant runs of the drawn arrays at those corners; both limits are given at tt).
-The larger steps at the hot corners come largely from the transistor model's
-capacitance of an open switch held at exactly 0 V, which changes with the sign of a
-tiny drain offset from code to code. On the schematic, with BAL offset by plus and
-minus 1 mV, the largest step falls from 0.270 to 0.204 ohm at ss_hot and from 0.317
-to 0.238 and 0.234 ohm at ff_hot (`signoff sim` of copies of benches/rbal.sp with the
-port at plus and minus 1.455 mV, before the R_BAL bits were retuned on the extraction).
+12.57 mA at ff_hot, where the LNA tail follows the higher reference current (the limit
+is given at tt). On the extraction the largest R_BAL step is 0.222 ohm at ss_hot and
+0.332 ohm at ff_hot, and C_ANT spans 0.165 to 0.573 pF at ff_hot (`signoff sim` rbal and
+cant runs of the drawn arrays at those corners in the third release; both limits are
+given at tt). The larger steps at the hot corners come largely from the transistor
+model's capacitance of an open switch held at exactly 0 V, which changes with the sign
+of a tiny drain offset from code to code (doc/design_review.rst, finding 18).
 
 The device_stress row is the project's own: the largest gate-drain, gate-source,
 drain-source or reverse junction voltage of any balance switch or LNA transistor with
 the 0 dBm TX on, active and powered down, must stay within 1.98 V so that no RF swing
-adds to the supply across a 1.8 V device. It is met at tt, ss_cold and ss_hot. At
-ff_hot it reads 2.009 V and stays on the pending list with that figure (see
-doc/failures.rst): the supply itself is 1.98 V there, the chip's own vdd to vss peaks
-a few mV above it with the TX on, and a closed R_BAL switch, whose gate sits at vdd,
-adds the RF swing of its drain.
+adds to the supply across a 1.8 V device. It is met at tt, ss_cold and ss_hot. At ff_hot
+it reads 2.009 V (2.0087 V) and stays on the pending list with that figure (see
+doc/failures.rst): the supply itself is 1.98 V there, the chip's own vdd to vss peaks a
+few mV above it with the TX on, and a closed R_BAL switch, whose gate sits at vdd, adds
+the RF swing of its drain. Driving the pins from the chip's own supply moved it by less
+than 1 mV. The stress bench also prints the largest forward junction voltage of any
+balance switch, 0.23 to 0.24 V on an open R_BAL drain, which sits at the DC level of BAL
+and follows the TX swing below the substrate. At 0 dBm that junction passes no charge of
+note. The datasheet explains it.
+
+## Antenna coverage
+
+A radio's antenna is not 50 ohm, and a handset's antenna tuner holds it to a VSWR of
+about 2:1. The coverage bench (kelbal/bench/coverage.py, every corner) composes the
+small-signal front end at 2.0 GHz from one loaded circuit of the front end with ports in
+place of the arrays (ANT and BAL against chip vss, the supply, and the antenna at the
+board end of its bondwire) and from block AC runs of the extracted arrays, with R_BAL
+summed over its bits and C_BAL and C_ANT tabulated at every code, because coupling
+between their drains keeps their bits from adding. Any antenna and code is then solved
+by linear algebra, and the trim search runs on the composition against 16 antennas on
+each of the VSWR 1.5 and 2.0 circles. At tt and ff_hot the bench trims the transistors
+against the antenna that needs the highest R_BAL and the two capacitance extremes, and
+fails when the complex TX and ANT gains of the composition and of the transistors differ
+by more than 1 dB or 5 degrees at the trimmed code or 2 LSB either side of it on any
+array. They agreed within 0.002 dB and 0.004 degrees.
+
+| Corner | 50 ohm (dB) | VSWR 1.5: share at 40 dB, worst (dB), trims out of range | VSWR 2.0: share at 40 dB, worst (dB), trims out of range |
+|---|---|---|---|
+| tt | 75.8 | 0.3125, 22.6, 12 of 16 | 0, 13.6, 16 of 16 |
+| ss_cold | 74.3 | 0.5, 28.6, 14 of 16 | 0, 15.6, 16 of 16 |
+| ss_hot | 63.5 | 0.5625, 27.6, 13 of 16 | 0, 17.3, 16 of 16 |
+| ff_hot | 75.0 | 0.125, 18.5, 14 of 16 | 0, 11.6, 16 of 16 |
+
+The present network spans 58 to 109 ohm and about 0.87 pF between the coil ends, so it
+nulls the 50 ohm antenna at every corner and little of either circle. Both shares are
+stretch rows (coverage_vswr15 at least 0.9, coverage_vswr20 at least 0.8) that gate
+nothing until the widened balance network lands, and they stand on the pending list
+with these figures. `make datasheet` draws the isolation that the trim reaches over the
+Smith chart out to VSWR 3 at each corner from the same composition
+(doc/plots/coverage.png). The 50 ohm figure of the composition comes from its own trim,
+which found deeper nulls than the transistor trim bench's search path at tt and ff_hot.
 
 ## The drawn core
 
@@ -129,10 +170,10 @@ The model bench (`kelbal/bench/model.py`) trims the code on the transistors, run
 blocks' AC at that code, writes the tables and then simulates the same fixture and coil
 with the model in place of the blocks. It prints each figure under a name that says
 whether it comes from the transistors or the model. The agreement row,
-model_isolation, is the larger difference at 1.94 and 2.06 GHz: 0.64, 0.42, 0.49 and
-1.49 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit fb9c0d4). The model's noise
-figure is within 0.25 dB of the transistors' at every corner, a figure that no row
-judges. The arrays and the LNA need their supply port, because the chip's vdd moves
+model_isolation, is the larger difference at 1.94 and 2.06 GHz: 0.26, 0.08, 0.40 and
+1.16 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit 63c4a2d). The model's noise
+figure is within 0.25 dB of the transistors' at every corner in the third release's CI
+run, a figure that no row judges. The arrays and the LNA need their supply port, because the chip's vdd moves
 against vss at 2 GHz (doc/failures.rst).
 
 `make records` runs the long records on the model outside CI and writes
@@ -141,7 +182,9 @@ of isolation over R_BAL and C_BAL codes around the null at tt beside the path th
 trim search took on the transistors, all from the model with its tables taken from the
 drawn arrays' extraction. The committed file comes from `make records` on the tree of
 commit 3ee991d with the post-script changes of fb9c0d4 (not on a clean clone), gave the
-same file as a first run before commit 1f10481, and lists no failure.
+same file as a first run before commit 1f10481, and lists no failure. It was not run
+again in this release, so it does not include the register buffers on the code pins or
+the single pad shunt.
 
 ## Wake-up sequencer
 
@@ -151,51 +194,84 @@ with a seeded random pd pattern over 20000 cycles (pulses shorter than the
 synchroniser, pd rising and reset in every state), and by tb/wake_seq_reset.sv, which
 counts any X or Z on bias_en, lna_en or ready from the first clock edge in reset. The
 seqbench command bench runs both, and printed 0 failures and 0 unknown outputs in the
-CI run of commit fb9c0d4.
+CI run of commit 63c4a2d.
 
 scripts/seqflow.sh takes wake_seq through the stock OpenROAD flow on sky130hd
 (flow/wake_seq/) with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95), a 5% derate
 and a 26 MHz clock, then times the routed design with one corner loaded at a time. In
-the CI run of commit fb9c0d4 the worst setup slack was 8.81 ns, the worst hold slack 0.235 ns and the
-detailed router left no violation. The clock tree is built behind the clock gate only
+the CI run of commit 63c4a2d the worst setup slack was 8.81 ns, the worst hold slack
+0.235 ns and the detailed router left no violation. The clock tree is built behind the clock gate only
 (three clkbuf_2), so the free-running clock stays a 4.06 fF wire to the two
 synchroniser flops and the gate, and the build fails if a buffer other than clkbuf_1 or
 clkbuf_2 sits ahead of the gate. The flow's final netlist is mapped to the kit's cells
 with each net's extracted wire capacitance (build/seqflow/wake_seq_routed.spice), and
 the supply, wakeup and duplex benches simulate it. The powered-down current at ff_hot
-is 1.172 uA on it (CI run of commit fb9c0d4, arrays extracted), against 1.169 uA on the
-synthesised netlist without a clock tree (CI run of commit 026b9be).
+is 1.183 uA on it (CI run of commit 63c4a2d, arrays extracted, code pins driven from
+their register buffers), against 1.169 uA on the synthesised netlist without a clock
+tree (CI run of commit 026b9be).
 The clock's 50 ohm source, not vdd, charges the clock input and its wire, about 12 fF.
 
 ## Benchmark
 
-The `.ci/run` of commit fb9c0d4 on a clean clone took 37 min 44 s on 8 cores, with only a
-20 s test run beside its build, and the run of commit 3ee991d, with the same circuits and benches,
-31 min 41 s. Both are over the 30 minute aim. In the fb9c0d4 run setup, build (of which
-the sequencer's OpenROAD flow took 167 s on one thread) and the Python tests took about
-3.5 min, the rbal, cbal and cant configurations 16, 12 and 10 s, and signoff/kelbal.toml
-2010 s. signoff started the trim, duplex and wakeup runs first and the supply bench only
-when the first duplex run ended, 10.5 min into the kelbal configuration. The supply
-bench then took 21 to 22 min, its powered-down transient being the longer of its two
-side by side, on the routed sequencer. It is the critical path. In the same run the
-duplex runs took 10 to 11 min, the wakeup runs 18 to 19 min, the model bench 24 to 29 s
-at each corner, and the seqflow bench, which reruns the flow, 3 min 52 s. In the
-3ee991d run the same benches took about a fifth less. These are timings of single runs,
-from the run folders' file times, not timed tests.
+The sum of the run times of `signoff run signoff/kelbal.toml` must stay under 150
+CPU-minutes, so that a machine with 2 cores can run CI within its 120 minutes. CI counts
+the configuration's CPU time with `/usr/bin/time` over signoff and every simulation under
+it, and `scripts/signoff_cost.py` adds up the run folders' times. In the `.ci/run` of
+commit 63c4a2d on a clean clone on 8 cores:
+
+| Measure | Value |
+|---|---|
+| CPU time of the kelbal configuration | 98.4 min (5775 s user, 129 s system) |
+| Sum of its 52 run folders' times | 97.4 min |
+| Its wall time on 8 cores | 17 min 7 s |
+| Setup, build (with the sequencer's OpenROAD flow) and the Python tests | about 3 min |
+| The rbal, cbal and cant configurations | 27, 11 and 8 s |
+| Whole `.ci/run` on 8 cores | about 21 min |
+| Estimate on 2 cores: build, tests and arrays, then half the CPU sum | about 4 + 49 = 53 min |
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|
+| wakeup | 4 | 32.7 | 8.4 (ff_hot, ss_cold) |
+| duplex | 4 | 25.2 | 6.6 (ff_hot) |
+| supply | 2 | 16.2 | 9.8 (ff_hot, powered down) |
+| stress | 4 | 7.5 | |
+| stability | 4 | 5.4 | |
+| trim | 14 | 4.6 | |
+| coverage | 4 | 2.2 | |
+| seqflow, model, rbal and the rest | 16 | 3.6 | |
+
+The third release's clean-clone run of commit 8f72488 added up to about 270 minutes of
+run-folder time, on a machine that other runs shared, so its runs took longer than the
+same runs do alone. The cut comes from running each transient only as long as its
+measurement needs: the supply bench runs its active transient only at tt and its
+powered-down one only at ff_hot, the corners whose rows judge them (1429 s of CPU at tt
+for both before, 401 s and 638 s now); the wake-up run ends three tone windows after
+ready; the stability bench runs from a kick at 5 ns to 65.5 ns with the trapezoidal
+rule at 12.5 ps (202 s for its three runs at tt before, 94 s now). Run side by side at
+tt, the new wake-up run costs 388 s of CPU against 411 s for the old one, and the duplex
+run costs about the same as before, because their 2 GHz tones set the step (about 17
+points a nanosecond) and each clock edge's supply ringing costs about 65 points. These
+are timings of single runs, from the run folders' file times and the processes' CPU
+time, not timed tests. The 2-core figure is an estimate, not a run.
 
 ## What was run and what was not
 
-Run: `.ci/run` on a clean clone with an empty HOME, which builds the sequencer (Yosys
-and the OpenROAD flow), the GDS of the balance core and the OpenVAF model, runs the
-Python tests, and signs off every configuration: each array's DRC in KLayout and Magic,
-LVS and its row on the extraction; every row of signoff/kelbal.toml at its corners,
-with the trim bench's ten seeded mismatch samples at tt, the model bench, the
-sequencer's bench, reset test and flow; and the planted faults. Outside CI: the
-schematic trim and duplex runs of the table, the rbal runs with BAL offset by plus and
-minus 1 mV, `make crossings` at nine crossed corners (doc/corners.rst), `make records`
-(doc/records.md) and `make datasheet` (doc/datasheet.md and doc/plots/, generated from
-the CI run of commit fb9c0d4; generated again from the run of commit 3ee991d, the
-tables and plots were the same).
+Run: `.ci/run` of commit 63c4a2d on a clean clone with ../shared beside it and an empty
+HOME, which builds the sequencer (Yosys and the OpenROAD flow), the register buffer, the
+GDS of the balance core and the OpenVAF model, runs the 355 Python tests, and signs off
+every configuration: each array's DRC in KLayout and Magic, LVS and its row on the
+extraction; every row of signoff/kelbal.toml at its corners, with the trim bench's ten
+seeded mismatch samples at tt, the coverage bench with its transistor check at tt and
+ff_hot, the model bench, the sequencer's bench, reset test and flow; and the planted
+faults. `make datasheet` (doc/datasheet.md and doc/plots/) was run on that clone's
+build after CI. Outside CI, in this release: single `signoff sim` runs of the changed
+benches at one or more corners while they were designed (the figures quoted in
+doc/design_review.rst for findings 20 to 25 come from them), and scratch runs of the
+coverage bench's composition against hand-placed deep nulls. Earlier releases ran the
+schematic trim and duplex runs, the rbal runs with BAL offset by plus and minus 1 mV,
+`make crossings` (doc/corners.rst) and `make records` (doc/records.md); none of these
+was run again in this release, so they do not include the register buffers or the
+single pad shunt.
 
 The planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
@@ -217,8 +293,13 @@ includes their layout, and the sequencer's flow GDS is not checked by DRC or LVS
 the router's own violation count is judged); no balance_core configuration signs off
 the three arrays drawn together (their placement in balance_core passed DRC and LVS in
 a scratch run only). The device_stress row at ff_hot stays on signoff/pending with its
-best figure, 2.009 V, and three recorded attempts (doc/failures.rst). The pending list
-also keeps a 'tool:' row: signoff gives the sequencer's cells no junction areas.
+best figure, 2.0087 V, and four recorded attempts (doc/failures.rst). The coverage
+shares are stretch rows, far from their goals until the widened balance network lands,
+and stand on the pending list with their figures. The coverage bench's transistor check
+met only antennas whose trims end at an array end (12 to 22 dB), because no antenna on
+either circle reaches a deep null with the present network. The pending list also keeps
+a 'tool:' row: signoff gives the sequencer's cells, and the register buffers, no
+junction areas.
 
 ## Getting started
 
@@ -238,8 +319,9 @@ make check
 ```
 
 `make check` builds the sequencer netlist (`make seq`), takes the sequencer through the
-OpenROAD flow (`make seqflow`), draws the GDS of the balance core (`make layout`) and
-compiles the model (`make model`), runs the Python tests (`make test`), then
+OpenROAD flow (`make seqflow`), copies the kit's buffer cell that drives the benches'
+code and enable pins (`make register`), draws the GDS of the balance core (`make
+layout`) and compiles the model (`make model`), runs the Python tests (`make test`), then
 `signoff run` on each
 configuration: signoff/rbal.toml, signoff/cbal.toml and signoff/cant.toml (the drawn
 arrays, DRC, LVS and one row each on the extraction) and signoff/kelbal.toml (every row
@@ -262,15 +344,15 @@ module. The generator is kelbal/datasheet.py.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file: the leaf blocks rbal, cbal, cant, lna and bias, the levels above them (balance_core, kelbal_pads, kelbal) with the lumped hybrid_coil, and kelbal_model, the top level with the behavioural model |
+| spice/ | One subcircuit a file: the leaf blocks rbal, cbal, cant, lna and bias, the levels above them (balance_core, kelbal_pads with the ANT pad shunt, kelbal) with the lumped hybrid_coil, and kelbal_model, the top level with the behavioural model |
 | va/ | The Verilog-A model of the balance arrays and the LNA |
 | layout/ | balance_core.py, the gdstk script that draws rbal, cbal, cant and balance_core, and render.py, which draws doc/balance_core.png from the GDS |
 | rtl/ | wake_seq.sv, the wake-up sequencer |
 | tb/ | The sequencer's self-checking bench and reset test |
 | flow/ | The sequencer's OpenROAD flow configuration and constraints |
 | benches/ | ngspice decks and the board fixture that every RF bench includes |
-| kelbal/ | Python package: gm/ID tables and sizing, coil derivation, trim search, netlist and SPEF reading, measurements, the model fit, the records and datasheet generators, and the command and post benches |
-| scripts/ | Sequencer synthesis and flow, and the crossed-corner runs |
+| kelbal/ | Python package: gm/ID tables and sizing, coil derivation, trim search, the composed front end for antenna coverage, netlist and SPEF reading, the register buffer that the benches drive their pins from, measurements, the model fit, the records and datasheet generators, and the command and post benches |
+| scripts/ | Sequencer synthesis and flow, the crossed-corner runs, and the run-time sum of a sign-off run |
 | signoff/ | The sign-off configurations, the locked limits copied unchanged, and the pending list |
 | tests/ | Python tests, the inputs that the project writes in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | Datasheet (generated, with its template and plots), model records (generated), design review, design failures, crossed corners and the picture of the drawn core |

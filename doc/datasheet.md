@@ -12,7 +12,7 @@ capacitor at the antenna pad (C_ANT). A differential common-gate LNA amplifies t
 receive signal into the mixer, a constant-gm reference biases it, and a small sequencer
 brings the front end out of power-down.
 
-Every figure below comes from the CI run of commit fb9c0d4 (`.ci/run` on a clean clone, 2026-12-20) (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
+Every figure below comes from the `.ci/run` of commit 63c4a2d on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
 
 ## Block diagram
 
@@ -74,27 +74,29 @@ its reason.
 
 | Parameter | Limit | Typical | Worst | Unit | Worst at | Simulated | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Isolation at 2.0 GHz, code trimmed at the corner | at least 40 | 57.94 | 57.94 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Isolation at 2.0 GHz, 10 mismatch samples | at least 40 | 65.19 | 59.42 | dB | tt sample 2 | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Worst isolation, 1.94 to 2.06 GHz | at least 30 | 49.7 | 49.49 | dB | ss_cold | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Worst isolation, 1.94 to 2.06 GHz, 10 mismatch samples | at least 30 | 50.15 | 49.38 | dB | tt sample 2 | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Duplex isolation at tt, woken by the sequencer | at least 40 | 55.23 | 55.23 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
-| Duplex isolation at every corner, woken by the sequencer | at least 40 | 55.23 | 55.23 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
-| TX to ANT insertion loss | at most 4 | 3.596 | 3.733 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Noise figure, ANT to LNA output, at 2.0 GHz | at most 9 | 5.868 | 6.737 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Isolation at 2.0 GHz, code trimmed at the corner | at least 40 | 60.24 | 60.24 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Isolation at 2.0 GHz, 10 mismatch samples | at least 40 | 64.81 | 59.01 | dB | tt sample 10 | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Worst isolation, 1.94 to 2.06 GHz | at least 30 | 50.09 | 50.09 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Worst isolation, 1.94 to 2.06 GHz, 10 mismatch samples | at least 30 | 49.92 | 48.78 | dB | tt sample 4 | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Duplex isolation at tt, woken by the sequencer | at least 40 | 56.99 | 56.99 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
+| Duplex isolation at every corner, woken by the sequencer | at least 40 | 56.99 | 56.99 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
+| TX to ANT insertion loss | at most 4 | 3.597 | 3.907 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Noise figure, ANT to LNA output, at 2.0 GHz | at most 9 | 5.87 | 6.752 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
 | Supply current, active | at most 12 | 8.411 | 8.411 | mA | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
-| Supply current, powered down | at most 5 | n/a | 1.172 | uA | ff_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
-| Wake-up time, pd falling to 1% settling | at most 1000 | 609.3 | 610.8 | ns | ss_cold | extracted arrays, schematic LNA, bias and coil, routed sequencer | wakeup | met |
+| Supply current, powered down | at most 5 | n/a | 1.183 | uA | ff_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
+| Wake-up time, pd falling to 1% settling | at most 1000 | 609.9 | 612.3 | ns | ss_cold | extracted arrays, schematic LNA, bias and coil, routed sequencer | wakeup | met |
 | Bias reference after the supply ramps | at least 20 | 51.52 | 35.24 | uA | ss_cold | schematic bias | startup | met |
 | Bias loop return ratio | at most -3 | -5.615 | -5.467 | dB | ff_hot | schematic bias | loops | met |
-| LNA ring 50 to 60 ns after a kick | at most -40 | -133.2 | -125.5 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | stability | met |
+| LNA ring 50 to 60 ns after a kick | at most -40 | -133.2 | -125 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | stability | met |
 | Largest device voltage with 0 dBm TX | at most 1.98 | 1.826 | 2.009 | V | ff_hot | extracted arrays, schematic LNA, bias and coil | stress | open, see below |
 | R_BAL, lowest | at most 60 | 58.35 | 58.35 | ohm | tt | extracted R_BAL | rbal | met |
 | R_BAL, highest | at least 100 | 108.9 | 108.9 | ohm | tt | extracted R_BAL | rbal | met |
-| R_BAL, largest step from 60 to 100 ohm | at most 0.25 | 0.1669 | 0.1669 | ohm | tt | extracted R_BAL | rbal | met |
+| R_BAL, largest step from 60 to 100 ohm | at most 0.25 | 0.1747 | 0.1747 | ohm | tt | extracted R_BAL | rbal | met |
 | C_ANT at code 0 | at most 0.2 | 0.1755 | 0.1755 | pF | tt | extracted C_ANT | cant | met |
 | C_ANT at code 31 | at least 0.6 | 0.6735 | 0.6735 | pF | tt | extracted C_ANT | cant | met |
-| Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz | at most 2 | 0.636 | 1.494 | dB | ff_hot | model beside extracted arrays, schematic LNA, bias and coil | model | met |
+| Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz | at most 2 | 0.261 | 1.163 | dB | ff_hot | model beside extracted arrays, schematic LNA, bias and coil | model | met |
+| Share of VSWR 1.5 antennas nulled to 40 dB | at least 0.9 | 0.3125 | 0.125 |  | ff_hot | composed from extracted arrays, schematic LNA, bias and coil | coverage | stretch goal, not met yet |
+| Share of VSWR 2.0 antennas nulled to 40 dB | at least 0.8 | 0 | 0 |  | tt | composed from extracted arrays, schematic LNA, bias and coil | coverage | stretch goal, not met yet |
 | Sequencer bench failures | at most 0 | 0 | 0 |  | one run | RTL and synthesised gates | seqbench | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 |  | one run | RTL and synthesised gates | seqbench | met |
 | Sequencer setup slack, slow and fast corners | at least 0 | 8.814 | 8.814 | ns | one run | routed sequencer | seqflow | met |
@@ -104,6 +106,25 @@ its reason.
 The device-stress row is the project's own and is open at ff_hot: with the supply at
 1.98 V, the chip's own supply peaks a few mV above it while the TX is on, and a closed
 R_BAL switch adds the RF swing of its drain. The other corners are met.
+
+## Junctions under the TX tone
+
+Open C_BAL and C_ANT switches hold their drains a threshold below vdd, so their
+junctions stay reversed over the TX swing. An open R_BAL switch cannot: its drain sits
+at the DC level of BAL (0 V) through its own resistor, and the 0 dBm TX at the coil end
+pulls it about 0.2 V below the substrate on each trough. That junction is then forward
+biased, but 0.2 V lies well below the 0.5 to 0.6 V at which a silicon junction starts to
+conduct, so at 0 dBm it passes no charge of note. The forward voltage grows with the TX
+power and with a mismatched antenna, and you reach this limit first if you raise either.
+The stress bench prints the largest forward voltage of any balance switch, active and
+powered down, beside the largest device voltage:
+
+| Corner | Largest device voltage (V) | Largest forward junction voltage (V) |
+|---|---|---|
+| tt | 1.826 | 0.236 |
+| ss_cold | 1.647 | 0.235 |
+| ss_hot | 1.653 | 0.231 |
+| ff_hot | 2.009 | 0.236 |
 
 ## Typical curves
 
@@ -128,15 +149,53 @@ bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 2. Probe each array a few codes away, and take Newton steps on the signed error.
 3. Finish with a search of two codes on each array around the best code.
 
-It stops after at most 80 evaluations, and it reports no null only when the null lies
-beyond the end of an array. The codes that it chose on the extraction are these:
+It stops after at most 80 evaluations and always returns its best code. Where that code
+sits at the end of an array and the null lies beyond that end, the search also says so,
+and you judge the code by its own isolation, because a code that gives 43 dB is still
+usable. The codes that it chose on the extraction are these:
 
 | Corner | R_BAL / C_BAL / C_ANT code | Search evaluations | Isolation at 2.0 GHz (dB) |
 |---|---|---|---|
-| tt | 147 / 8 / 18 | 33 | 57.9 |
-| ss_cold | 215 / 8 / 14 | 35 | 66.4 |
-| ss_hot | 277 / 9 / 14 | 36 | 67.2 |
-| ff_hot | 72 / 6 / 23 | 35 | 69.8 |
+| tt | 147 / 8 / 18 | 32 | 60.2 |
+| ss_cold | 213 / 9 / 15 | 33 | 74.3 |
+| ss_hot | 272 / 17 / 19 | 34 | 63.4 |
+| ff_hot | 69 / 14 / 27 | 35 | 74.8 |
+
+## Antenna pad
+
+The ANT pad carries one fixed MIM shunt and the pad's own wiring beside the C_ANT array,
+so the capacitance that the antenna sees at the pad is larger than C_ANT's span alone.
+C_ANT at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0
+are these (cant bench, which runs at tt, the corner of the C_ANT span rows):
+
+| Corner | C_ANT at code 0 / 31 (pF) | Fixed pad shunt (pF) | ANT pad at C_ANT code 0 (pF) |
+|---|---|---|---|
+| tt | 0.176 / 0.674 | 0.368 | 0.543 |
+
+## Antenna coverage
+
+A real antenna is not 50 ohm, and the trim must reach a null for it as well. The
+coverage bench composes the small-signal front end at 2.0 GHz from one AC run of the
+front end with ports in place of the arrays and the extracted arrays' admittances with
+each bit open and closed, then trims it against 16 antennas on each of the VSWR 1.5 and
+2.0 circles (at the board end of the 1 nH bondwire). It checks the composition against
+transistor trims at tt and ff_hot. The share of each circle that reaches 40 dB and its
+worst isolation are these:
+
+| Corner | VSWR 1.5, share at 40 dB | VSWR 1.5, worst (dB) | VSWR 2.0, share at 40 dB | VSWR 2.0, worst (dB) |
+|---|---|---|---|---|
+| tt | 0.312 | 22.6 | 0.000 | 13.6 |
+| ss_cold | 0.500 | 28.6 | 0.000 | 15.6 |
+| ss_hot | 0.562 | 27.6 | 0.000 | 17.3 |
+| ff_hot | 0.125 | 18.5 | 0.000 | 11.6 |
+
+The map shows the isolation that the trim reaches over the Smith chart out to VSWR 3,
+from the same composition, with the two circles marked. The present balance network
+spans about 58 to 109 ohm and 0.87 pF between the coil ends, which nulls the 50 ohm
+antenna at every corner but little of either circle. The figures are stretch goals that
+gate nothing yet.
+
+![Isolation reached over the Smith chart](plots/coverage.png)
 
 The model records ([records.md](records.md)) show the isolation over the R_BAL and C_BAL codes
 around the null at tt, which is the landscape that the search walks, and the isolation
@@ -157,10 +216,10 @@ their final values:
 
 | Corner | Bias reference (ns) | LNA tail (ns) | Output tone (ns) | Wake-up (ns) |
 |---|---|---|---|---|
-| tt | 428 | 609 | 482 | 609 |
-| ss_cold | 461 | 611 | 484 | 611 |
-| ss_hot | 428 | 576 | 483 | 576 |
-| ff_hot | 426 | 579 | 511 | 579 |
+| tt | 428 | 610 | 481 | 610 |
+| ss_cold | 461 | 612 | 499 | 612 |
+| ss_hot | 428 | 577 | 483 | 577 |
+| ff_hot | 426 | 580 | 511 | 580 |
 
 ![Wake-up at tt](plots/wakeup.png)
 
@@ -175,10 +234,10 @@ sweeps. Outside 1.94 to 2.06 GHz it extrapolates its tables.
 
 | Corner | Transistors at 1.94 / 2.06 GHz (dB) | Model at 1.94 / 2.06 GHz (dB) | Error (dB) | NF, transistors / model (dB) |
 |---|---|---|---|---|
-| tt | 50.7 / 49.7 | 50.1 / 49.5 | 0.64 | 5.87 / 5.72 |
-| ss_cold | 52.2 / 49.5 | 51.8 / 49.8 | 0.41 | 5.16 / 5.12 |
-| ss_hot | 51.6 / 50.6 | 51.1 / 50.4 | 0.49 | 6.74 / 6.69 |
-| ff_hot | 51.6 / 50.4 | 50.3 / 48.9 | 1.49 | 6.65 / 6.42 |
+| tt | 51.0 / 50.1 | 50.7 / 49.8 | 0.26 | 5.87 / 5.72 |
+| ss_cold | 50.3 / 51.2 | 50.2 / 51.3 | 0.08 | 5.16 / 5.12 |
+| ss_hot | 51.1 / 50.4 | 51.5 / 50.5 | 0.40 | 6.75 / 6.76 |
+| ff_hot | 51.3 / 50.4 | 50.9 / 49.3 | 1.16 | 6.66 / 6.45 |
 
 ## Drawn core
 

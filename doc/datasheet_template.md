@@ -85,8 +85,9 @@ at the DC level of BAL (0 V) through its own resistor, and the 0 dBm TX at the c
 pulls it about 0.2 V below the substrate on each trough. That junction is then forward
 biased, but 0.2 V lies well below the 0.5 to 0.6 V at which a silicon junction starts to
 conduct, so at 0 dBm it passes no charge of note. The forward voltage grows with the TX
-power and with a mismatched antenna, and you reach this limit first if you raise either. The stress bench prints the largest forward voltage of
-any balance switch, active and powered down, beside the largest device voltage:
+power and with a mismatched antenna, and you reach this limit first if you raise either.
+The stress bench prints the largest forward voltage of any balance switch, active and
+powered down, beside the largest device voltage:
 
 {{junctions}}
 
@@ -125,7 +126,7 @@ usable. The codes that it chose on the extraction are these:
 The ANT pad carries one fixed MIM shunt and the pad's own wiring beside the C_ANT array,
 so the capacitance that the antenna sees at the pad is larger than C_ANT's span alone.
 C_ANT at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0
-are these (cant bench):
+are these (cant bench, which runs at tt, the corner of the C_ANT span rows):
 
 {{pad}}
 
