@@ -414,8 +414,8 @@ Cause
    the first three releases come from that kick at mid-scale codes.
 
 Fix
-   The kick runs from xdut.bal to ant, and the bench checks in the operating point that
-   it drives the real BAL node. At the trimmed code the ring reads -125.0 to -141.4 dB
+   The kick runs from xdut.bal to ant, and the operating point of a scratch run showed
+   that this node is the real BAL node. At the trimmed code the ring reads -125.0 to -141.4 dB
    over the corners (``signoff sim`` stability runs), so the row was met either way.
 
 Composed arrays that did not add up

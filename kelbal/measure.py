@@ -188,15 +188,8 @@ def ring_amplitude(t, i, start, stop):
 
 def extremes(t, y, start, stop):
     """Lowest and highest value of y in [start, stop], the window's ends interpolated."""
-    t, y = _record(t, y, "extremes")
-    start = _finite(start, "extremes start")
-    stop = _finite(stop, "extremes stop")
-    if stop <= start:
-        raise ValueError(f"extremes: window {start:.6g} to {stop:.6g} s is empty")
-    _covered(t, start, stop, "extremes")
-    inside = (t > start) & (t < stop)
-    values = np.concatenate((np.interp([start, stop], t, y), y[inside]))
-    return float(values.min()), float(values.max())
+    (low, _), (high, _) = extremes_at(t, y, start, stop)
+    return low, high
 
 
 def extremes_at(t, y, start, stop):

@@ -1,6 +1,5 @@
 """Behavioural model: table fits, mode currents, noise terms and the compiled modules"""
 
-import math
 import subprocess
 
 import numpy as np

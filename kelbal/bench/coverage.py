@@ -4,15 +4,14 @@ import argparse
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from kelbal.bench.frontend import ROOT, FrontEnd, code_sources, enable_sources, environment, instance, log
+from kelbal.bench.frontend import (ROOT, FrontEnd, code_sources, cpu_seconds, enable_sources, environment, instance,
+                                   log)
 from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, BONDWIRE_H, FILE_NAME, FREQUENCY, OMEGA, PORTS, TABULATED,
                              ArrayTable, Composition, CompositionError, FrontEndPorts, antenna_set, bits,
                              check_agreement, check_codes, fraction_reaching)
@@ -40,11 +39,6 @@ GATE_TOLERANCE = 0.1
 # Operating point of the front end: the chip supply near vdd, and the LNA on
 SUPPLY_TOLERANCE = 0.02
 ACTIVE_CURRENT = 1e-3
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def check_frequency(spice):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import ROOT, FrontEnd, deck, environment, log
+from kelbal.bench.frontend import ROOT, FrontEnd, deck, environment, log, print_code
 from kelbal.bench.trim import START, trim
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import SearchError
@@ -135,9 +135,7 @@ def main():
     print(f"tail_min_v = {values['tail_min_v']:.4f}")
     print(f"tail_max_v = {values['tail_max_v']:.4f}")
     print(f"ready_ns = {values['ready_ns']:.1f}")
-    print(f"code_rb = {code.rb}")
-    print(f"code_cb = {code.cb}")
-    print(f"code_ca = {code.ca}")
+    print_code(code)
     log(f"duplex bench took {time.process_time() - started:.1f} s of CPU in this process")
     return 0
 

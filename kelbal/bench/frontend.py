@@ -2,7 +2,9 @@
 
 import math
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +22,18 @@ UPPER_LEVELS = ["spice/hybrid_coil.spice", "spice/balance_core.spice", "spice/ke
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def print_code(code):
+    """Print the balance code as figures, one per array."""
+    for array in ARRAYS:
+        print(f"code_{array} = {getattr(code, array)}")
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations that it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def environment():

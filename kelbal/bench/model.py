@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure, records
-from kelbal.bench.frontend import FREQUENCY, ROOT, FrontEnd, environment, log
+from kelbal.bench.frontend import FREQUENCY, ROOT, FrontEnd, environment, log, print_code
 from kelbal.bench.trim import START, isolation_db, trim
 from kelbal.model import (EXCITATIONS, FLICKER_HZ, FREQUENCIES, LNA_PINS, MODEL_LEVELS, SOURCE_OHM, ModelError,
                           array_tables, lna_tables, model_cards, noise_terms, osdi_lines)
@@ -301,9 +301,7 @@ def main():
     print(f"transistor_nf_db = {transistor_nf:.3f}")
     print(f"model_nf_db = {model_nf:.3f}")
     print(f"lna_mode_conversion = {conversion:.3e}")
-    print(f"code_rb = {code.rb}")
-    print(f"code_cb = {code.cb}")
-    print(f"code_ca = {code.ca}")
+    print_code(code)
 
     # Long records, asked for by make records
     target = os.environ.get("KELBAL_RECORDS")

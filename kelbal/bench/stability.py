@@ -1,14 +1,12 @@
 """LNA stability bench at the trimmed code."""
 
 import math
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from kelbal.bench.frontend import FrontEnd, deck, enable_sources, environment, log
+from kelbal.bench.frontend import FrontEnd, cpu_seconds, deck, enable_sources, environment, log, print_code
 from kelbal.bench.trim import START, trim
 from kelbal.measure import _record, read_table
 from kelbal.ngspice import SimulationError, run_batch
@@ -150,7 +148,7 @@ def run_kicks(settings, code, vdd, folder, step=STEP, stop=STOP):
 
 
 def main():
-    started = time.process_time()
+    started = cpu_seconds()
     try:
         settings = environment()
         settings = {**settings, **{name: str(Path(settings[name]).resolve())
@@ -180,13 +178,8 @@ def main():
         print(f"peak_{name}_mv = {early[name] * 1e3:.3f}")
     log(f"worst ring with the {worst} antenna")
     print(f"ring_db = {rings[worst]:.2f}")
-    print(f"code_rb = {code.rb}")
-    print(f"code_cb = {code.cb}")
-    print(f"code_ca = {code.ca}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = time.process_time() - started
-    log(f"stability bench took {own + children.ru_utime + children.ru_stime:.1f} s of CPU "
-        f"({own:.1f} s in this process)")
+    print_code(code)
+    log(f"stability bench took {cpu_seconds() - started:.1f} s of CPU")
     return 0
 
 

@@ -2,17 +2,15 @@
 
 import math
 import re
-import resource
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import (FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, deck, enable_sources, environment,
-                                   instance, log)
+from kelbal.bench.frontend import (FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, cpu_seconds, deck, enable_sources,
+                                   environment, instance, log, print_code)
 from kelbal.bench.trim import START, trim
 from kelbal.netlist import NetlistError, Subcircuit, tokens, read_subcircuits
 from kelbal.ngspice import SimulationError, run_batch
@@ -310,7 +308,7 @@ def stress_mode(settings, code, vdd, mode, devices):
 
 
 def main():
-    started = time.process_time()
+    started = cpu_seconds()
     try:
         settings = environment()
         settings = {**settings, **{name: str(Path(settings[name]).resolve())
@@ -354,13 +352,8 @@ def main():
     for mode in MODES:
         print(f"vsupply_{mode}_v = {supply[mode]:.4f}")
     print(f"devices = {len(devices)}")
-    print(f"code_rb = {code.rb}")
-    print(f"code_cb = {code.cb}")
-    print(f"code_ca = {code.ca}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = time.process_time() - started
-    log(f"stress bench took {own + children.ru_utime + children.ru_stime:.1f} s of CPU "
-        f"({own:.1f} s in this process)")
+    print_code(code)
+    log(f"stress bench took {cpu_seconds() - started:.1f} s of CPU")
     return 0
 
 

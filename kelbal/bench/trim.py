@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import BAND, FREQUENCY, FrontEnd, environment, log
+from kelbal.bench.frontend import BAND, FREQUENCY, FrontEnd, environment, log, print_code
 from kelbal.netlist import NetlistError, net_capacitance, read_subcircuits
 from kelbal.ngspice import SimulationError
 from kelbal.trim import Code, SearchError, search
@@ -109,9 +109,7 @@ def main():
     print(f"il_db = {insertion_loss_db(antenna[0]):.3f}")
     print(f"nf_db = {measure.noise_figure_db(spectrum):.3f}")
     print(f"ant_gain_db = {20 * math.log10(abs(ant_null[0])):.3f}")
-    print(f"code_rb = {code.rb}")
-    print(f"code_cb = {code.cb}")
-    print(f"code_ca = {code.ca}")
+    print_code(code)
     print(f"evaluations = {result.evaluations}")
     print(f"out_of_range = {len(result.out_of_range)}")
     for net, (_, estimate) in CORE_WIRING.items():
