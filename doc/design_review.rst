@@ -311,10 +311,10 @@ row names the CI run.
        supply 1429 to 401 (638 at ff_hot), wakeup 411 to 388 run side by side, duplex
        340 to 346, stability 202 to 94 plus its trim. CI prints the configuration's CPU
        time and the sum of its run times.
-     - CI run of commit 63c4a2d on a clean clone: the kelbal configuration used 98.4
-       CPU-minutes (5775 s user and 129 s system), its run folders' times add up to
-       97.4 min, and it took 17 min 7 s on 8 cores; README, Benchmark;
-       tests/test_signoff_cost.py
+     - CI run of commit 4c36c91 on a clean clone: the kelbal configuration used 107.5
+       CPU-minutes (6307 s user and 144 s system), its run folders' times add up to
+       108.1 min, and it took 19 min 35 s on 8 cores (98.4 CPU-minutes in the run of
+       commit 63c4a2d); README, Benchmark; tests/test_signoff_cost.py
    * - 30
      - Checking the composed coverage against transistor trims by isolation alone
        fails spuriously, and a check at tt alone never looks at ff_hot or the range

@@ -465,5 +465,6 @@ Fix
    after ready; the stability bench runs the trapezoidal rule at 12.5 ps from a kick at
    5 ns to 65.5 ns. Doubling the duplex bench's breakpoint spacing to 80 ps was tried
    and reverted, because it read the isolation 5 dB low at tt (51.8 against 56.7 dB in
-   ``signoff sim`` runs). In the clean-clone CI run of commit 63c4a2d the configuration
-   used 98.4 CPU-minutes, and its run folders' times add up to 97.4 min.
+   ``signoff sim`` runs). In the clean-clone CI runs of commits 63c4a2d and 4c36c91 the
+   configuration used 98.4 and 107.5 CPU-minutes, and its run folders' times add up to
+   97.4 and 108.1 min.
