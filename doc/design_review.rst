@@ -213,8 +213,9 @@ netlist, the benches and their measurements, the datasheet's curves, and trims o
 extracted front end against antennas other than 50 ohm), and one reviewer who had no
 part in the design read the netlists and benches for figures that could pass while the
 circuit fails. The plan for the widened balance network was then reviewed on its own
-(findings 26 to 30). Findings 26 to 29 belong to the widened network and are not built
-yet. The coverage bench meets finding 30 already. The runs named below are ``signoff
+(findings 26 to 30). Findings 26 to 29 belong to the widened network, which is not built
+yet, so their rows name the test or run planned for them. The coverage bench meets
+finding 30 already. The runs named below are ``signoff
 sim`` runs of the fourth release's benches on the drawn arrays' extraction unless the
 row names the CI run.
 
@@ -307,14 +308,50 @@ row names the CI run.
        lna_en and ends three tone windows after ready, without a breakpoint grid that
        changed no time point; the duplex tones start at 1.0 us; the stability bench
        moved from gear at up to 5 ps over 85 ns to the trapezoidal rule at 12.5 ps over
-       65.5 ns (finding 23). CPU seconds at tt before and after (``signoff sim`` runs):
-       supply 1429 to 401 (638 at ff_hot), wakeup 411 to 388 run side by side, duplex
-       340 to 346, stability 202 to 94 plus its trim. CI prints the configuration's CPU
-       time and the sum of its run times.
+       65.5 ns (finding 23). CI prints the configuration's CPU time and the sum of its
+       run times.
      - CI run of commit 4c36c91 on a clean clone: the kelbal configuration used 107.5
        CPU-minutes (6307 s user and 144 s system), its run folders' times add up to
        108.1 min, and it took 19 min 35 s on 8 cores (98.4 CPU-minutes in the run of
        commit 63c4a2d); README, Benchmark; tests/test_signoff_cost.py
+   * - 26
+     - R_BAL = k/Re(Y_ant) leaves out the 1.07 mS that the BAL end already carries, so
+       VSWR 2.0 needs 41.6 to 192 ohm, and a 190 ohm base leaves 4 of 16 phases out of
+       range.
+     - high
+     - In the plan: 11 bits of the same 64 kohm LSB spanning 42 to 192 ohm at every
+       corner with 10% margin, the new bits' carries outside 60 to 100 ohm at tt or
+       matched to 0.3%. Not built in this release.
+     - Not yet covered. Planned: rbal bench (locked rows at tt) and the coverage bench
+       at ff_hot and ss_hot, which prints the out-of-range trims on each circle today
+   * - 27
+     - Adding nominal coarse values to measured fine spans leaves out the off residue
+       and the low MIM at ff_hot, so 17 to 21% of the VSWR 2.0 circle is lost.
+     - high
+     - In the plan: cant_range (3 bits) and cbal_range (2 bits) budgeted as on minus
+       off at ff_hot with 20% margin. Not built in this release.
+     - Not yet covered. Planned: cbal_range and cant_range benches at every corner and
+       the coverage bench at ff_hot
+   * - 28
+     - Mid-range coarse codes add 0.17 to 0.46 dB of insertion loss at the 50 ohm
+       antenna against the margin that remains.
+     - high
+     - In the plan: the 50 ohm antenna balances with both coarse banks at code 0, at
+       most 0.1 pF more off capacitance at BAL, and cant_range's residue in place of
+       the fixed pad shunt. Not built in this release. The margin is now 0.09 dB at
+       ss_hot, where the trim takes a deeper null on the high-capacitance branch
+       (tx_loss 3.907 dB in the CI run of commit 4c36c91).
+     - Not yet covered. Planned: trim bench (tx_loss) at every corner with the banks at
+       code 0, checked on the schematic before drawing
+   * - 29
+     - A composite coarse and fine code is not monotonic, so a Newton pair across a
+       coarse step sees the wrong slope and a reachable null is reported out of range.
+     - medium
+     - In the plan: coarse and fine codes as separate coordinates with a table for each
+       bank, the neighbouring coarse code retried near a fine end, out of range only at
+       the ends of the whole range. Not built in this release.
+     - Not yet covered. Planned: synthetic search tests with the null across a coarse
+       step and just past the composite end
    * - 30
      - Checking the composed coverage against transistor trims by isolation alone
        fails spuriously, and a check at tt alone never looks at ff_hot or the range

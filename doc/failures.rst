@@ -447,17 +447,16 @@ Sign-off over its CPU budget
 ----------------------------
 
 Symptom
-   The run times of signoff/kelbal.toml in the clean-clone CI run of commit 8f72488
-   added up to about 270 minutes, against the 150 CPU-minutes that let a 2-core machine
-   finish CI within 120 minutes.
+   The review of the third release found that the run times of signoff/kelbal.toml in
+   its clean-clone CI run added up to more than the 150 CPU-minutes that let a 2-core
+   machine finish CI within 120 minutes (design review, finding 25).
 
 Cause
    The supply bench ran its active and powered-down transients at both corners that
    judge it, though each row needs only one of them, and each ran well past its window.
    The stability bench ran three 85 ns transients with gear at up to 5 ps. The wakeup
    and duplex runs are set by their 2 GHz tones and by the supply ringing after each
-   clock edge. That run also shared the machine with other runs, which lengthened
-   every run folder's time.
+   clock edge.
 
 Fix
    The supply bench runs the active transient only at tt and the powered-down one only

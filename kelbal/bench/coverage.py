@@ -10,16 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from kelbal.bench.frontend import (ROOT, FrontEnd, code_sources, cpu_seconds, enable_sources, environment, instance,
-                                   log)
+from kelbal.bench.frontend import ROOT, FrontEnd, cpu_seconds, deck, enable_sources, environment, log
+from kelbal.bench.trim import START, trim
 from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, BONDWIRE_H, FILE_NAME, FREQUENCY, OMEGA, PORTS, TABULATED,
                              ArrayTable, Composition, CompositionError, FrontEndPorts, antenna_set, bits,
                              check_agreement, check_codes, fraction_reaching)
 from kelbal.ngspice import Shared, SimulationError
-from kelbal.register import REGISTER
-from kelbal.trim import Code, SearchError, search
+from kelbal.trim import Code, SearchError
 
-START = Code(256, 8, 16)
 CHECK_CORNERS = ("tt", "ff_hot")
 
 # Levels above the arrays, without balance_core, whose place the port stub takes
@@ -150,20 +148,14 @@ def stub():
 
 
 def port_deck(header, netlist, vdd):
-    lines = ["kelbal front end with ports in place of the arrays", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in LEVELS]
-    lines += ["* Port stub in place of the arrays", *stub()]
-    lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
-    lines.append(f".include {REGISTER}")
-    lines.append(instance())
-    lines += code_sources(START, vdd)
-    lines += ["* TX source, antenna held at zero, antenna port at the board end of the bondwire",
-              "Vtx txs 0 dc 0 ac 1",
-              "Vant ants 0 dc 0 ac 0",
-              "Iantenna 0 antw dc 0 ac 0",
-              *enable_sources(vdd),
-              ".save v(ant) v(vss) v(xdut.bal) v(vdd) v(antw) v(outp) v(outn) i(vsupply)"]
-    return "\n".join(lines) + "\n"
+    body = ["* Port stub in place of the arrays", *stub(),
+            "* TX source, antenna held at zero, antenna port at the board end of the bondwire",
+            "Vtx txs 0 dc 0 ac 1",
+            "Vant ants 0 dc 0 ac 0",
+            "Iantenna 0 antw dc 0 ac 0",
+            *enable_sources(vdd),
+            ".save v(ant) v(vss) v(xdut.bal) v(vdd) v(antw) v(outp) v(outn) i(vsupply)"]
+    return deck(header, netlist, START, vdd, body, "kelbal front end with ports in place of the arrays", LEVELS)
 
 
 def operating_point(spice, vdd):
@@ -340,16 +332,8 @@ def transistors(request_path, result_path):
         z = complex(*entry["z"])
         front_end.spice.command(f"alter rant = {z.real:.9g}")
         front_end.spice.command(f"alter lant = {BONDWIRE_H + z.imag / OMEGA:.9g}")
-        front_end.set_code(Code(*entry["start"]))
-        ant_gain = complex(front_end.ac("vant", [FREQUENCY])[0][0])
-
-        def evaluate(code):
-            error = front_end.bridge_error(code, ant_gain)
-            log(f"  {code}: isolation {-20 * math.log10(abs(error) + 1e-30):.2f} dB")
-            return error
-
         log(f"transistor trim at {entry['label']} ({z:.1f} ohm)")
-        result = search(evaluate, start=Code(*entry["start"]))
+        result = trim(front_end, Code(*entry["start"]))
         points = []
         for code in check_codes(result.code):
             front_end.set_code(code)

@@ -24,6 +24,13 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def breakpoint_grid(start, stop, spacing):
+    """PWL corners every spacing from start to at least stop, alternating in level."""
+    count = math.ceil((stop - start) / spacing - 1e-9)
+    points = [f"{start + index * spacing:.6e} {index % 2}m" for index in range(count + 1)]
+    return "\n+ ".join(" ".join(points[first:first + 8]) for first in range(0, len(points), 8))
+
+
 def print_code(code):
     """Print the balance code as figures, one per array."""
     for array in ARRAYS:
@@ -63,10 +70,10 @@ def instance():
     return f"Xdut tx ant outp outn vdd vss bias_en lna_en {pins} kelbal"
 
 
-def deck(header, netlist, code, vdd, body, title="kelbal front end"):
+def deck(header, netlist, code, vdd, body, title="kelbal front end", levels=UPPER_LEVELS):
     """A deck of the front end in its fixture, with the given sources and analyses."""
     lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    lines += [f".include {ROOT / path}" for path in levels]
     lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
     lines.append(f".include {REGISTER}")
     lines.append(instance())

@@ -56,8 +56,9 @@ def write_curves(path, frequencies, isolation, noise_figure):
             handle.write(f"{row[0]:.6e},{row[1]:.3f},{row[2]:.3f}\n")
 
 
-def trim(front_end):
-    """Find the balance code at 2.0 GHz and return it with the search's record."""
+def trim(front_end, start=START):
+    """Find the balance code at 2.0 GHz from start and return it with the search's record."""
+    front_end.set_code(start)
     ant_gain, _ = front_end.ac("vant", [FREQUENCY])
     ant_gain = complex(ant_gain[0])
     log(f"ANT gain at the start code {front_end.code}: {20 * math.log10(abs(ant_gain)):.2f} dB")
@@ -67,7 +68,7 @@ def trim(front_end):
         log(f"  {code}: isolation {-20 * math.log10(abs(error) + 1e-30):.2f} dB")
         return error
 
-    return search(evaluate, start=START)
+    return search(evaluate, start=start)
 
 
 def main():

@@ -103,6 +103,8 @@ note. The datasheet explains it.
 
 ## Antenna coverage
 
+The figures of this section come from the coverage bench in the `.ci/run` of commit
+4c36c91, composed from the extracted arrays with the LNA, bias and coil as schematics.
 A radio's antenna is not 50 ohm, and a handset's antenna tuner holds it to a VSWR of
 about 2:1. The coverage bench (kelbal/bench/coverage.py, every corner) composes the
 small-signal front end at 2.0 GHz from one loaded circuit of the front end with ports in
@@ -148,8 +150,8 @@ by side.
 | cant | 9954 | 313 | 31 units of 20 fF, as cbal |
 
 Every array passes the kit's KLayout deck and Magic's full rules with no violation and
-matches its schematic in LVS (areas and wiring from signoff's drc and pex checks in
-that CI run). In the common-centroid arrays each bit's units are spread over the array, so
+matches its schematic in LVS (areas and wiring from signoff's lvs and pex checks in
+the CI run of commit 4c36c91). In the common-centroid arrays each bit's units are spread over the array, so
 a bit's switch sits at the array's edge beside its drain spine, not beside each unit.
 The R_BAL bits 0 to 4 keep single resistors, because splitting them into equal units
 adds a contact head to each unit and moves its value by up to 7%. Their lengths are
@@ -244,19 +246,17 @@ The run of commit 63c4a2d, with the same benches and figures, used 98.4 CPU-minu
 (97.4 min of run-folder time, 17 min 7 s of wall time), so single runs vary by about
 10% from one CI run to the next.
 
-The third release's clean-clone run of commit 8f72488 added up to about 270 minutes of
-run-folder time, on a machine that other runs shared, so its runs took longer than the
-same runs do alone. The cut comes from running each transient only as long as its
-measurement needs: the supply bench runs its active transient only at tt and its
-powered-down one only at ff_hot, the corners whose rows judge them (1429 s of CPU at tt
-for both before, 401 s and 638 s now); the wake-up run ends three tone windows after
-ready; the stability bench runs from a kick at 5 ns to 65.5 ns with the trapezoidal
-rule at 12.5 ps (202 s for its three runs at tt before, 94 s now). Run side by side at
-tt, the new wake-up run costs 388 s of CPU against 411 s for the old one, and the duplex
-run costs about the same as before, because their 2 GHz tones set the step (about 17
-points a nanosecond) and each clock edge's supply ringing costs about 65 points. These
-are timings of single runs, from the run folders' file times and the processes' CPU
-time, not timed tests. The 2-core figure is an estimate, not a run.
+The cut comes from running each transient only as long as its measurement needs: the
+supply bench runs its active transient only at tt and its powered-down one only at
+ff_hot, the corners whose rows judge them, and ends each after its window; the wake-up
+run ends three tone windows after ready; the stability bench runs from a kick at 5 ns to
+65.5 ns with the trapezoidal rule at 12.5 ps. The wakeup and duplex runs remain the
+largest, because their 2 GHz tones set the step and each clock edge's supply ringing
+shortens it. The figures above are timings of single runs in the named CI runs, from the
+run folders' file times and the processes' CPU time, not timed tests. The review of the
+third release gives its own figure for that release's run (doc/design_review.rst,
+finding 25), which this project did not measure again. The 2-core figure is an estimate
+from the 8-core run, not a run.
 
 ## What was run and what was not
 
