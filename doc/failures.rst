@@ -467,3 +467,25 @@ Fix
    ``signoff sim`` runs). In the clean-clone CI runs of commits 63c4a2d and 4c36c91 the
    configuration used 98.4 and 107.5 CPU-minutes, and its run folders' times add up to
    97.4 and 108.1 min.
+
+Duplex isolation moved by how its breakpoint times were written
+---------------------------------------------------------------
+
+Symptom
+   Sharing one breakpoint-grid writer between the duplex and supply benches moved the
+   duplex isolation by 0.06 to 0.32 dB (56.986 to 56.928 dB at tt, 64.858 to 64.537 dB
+   at ss_cold) in the clean-clone CI run of commit 9c0e7dc, although the grid's times and
+   levels were the same numbers.
+
+Cause
+   The shared writer printed each time with six digits after the point (1.000040e-06)
+   where the duplex bench printed five (1.00004e-06). ngspice turns the two spellings
+   into doubles that differ in the last bit, which moves its time steps, and the duplex
+   isolation, taken from two tones 57 dB apart, follows the step sequence by a few
+   tenths of a dB. The powered-down and active currents and every other figure of that
+   run were unchanged.
+
+Fix
+   Each bench keeps its own grid writer, as before, so the duplex figures are again
+   those of the runs of commits 63c4a2d and 4c36c91. The sensitivity stays: a few
+   tenths of a dB against a margin of 17 dB to the 40 dB limit.

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import ROOT, FrontEnd, breakpoint_grid, deck, environment, log, print_code
+from kelbal.bench.frontend import ROOT, FrontEnd, deck, environment, log, print_code
 from kelbal.bench.trim import START, trim
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import SearchError
@@ -36,6 +36,13 @@ COARSE = 1e-9
 TAIL = "v(xdut.xlna.tail)"
 
 
+def grid(start, stop):
+    """PWL corners every STEP from start to stop, alternating in level."""
+    count = int(round((stop - start) / STEP))
+    points = [f"{start + index * STEP:.5e} {index % 2}m" for index in range(count + 1)]
+    return "\n+ ".join(" ".join(points[first:first + 16]) for first in range(0, len(points), 16))
+
+
 def transient_body(vdd):
     period = 1 / CLOCK
     high = period / 2 - 200e-12
@@ -56,7 +63,7 @@ def transient_body(vdd):
         f"Vant ants 0 dc 0 sin(0 {ANT_PEAK:.5f} {ANT_FREQUENCY:.4e} {TONES_START:.4e})",
         "* Breakpoints from the tones on hold the step short, so the wake-up before",
         "* them can run at a long step",
-        f"Vgrid grid 0 pwl(\n+ {breakpoint_grid(TONES_START, stop, STEP)})",
+        f"Vgrid grid 0 pwl(\n+ {grid(TONES_START, stop)})",
         "Rgrid grid 0 1k",
         ".option method=gear",
         ".control",

@@ -24,13 +24,6 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def breakpoint_grid(start, stop, spacing):
-    """PWL corners every spacing from start to at least stop, alternating in level."""
-    count = math.ceil((stop - start) / spacing - 1e-9)
-    points = [f"{start + index * spacing:.6e} {index % 2}m" for index in range(count + 1)]
-    return "\n+ ".join(" ".join(points[first:first + 8]) for first in range(0, len(points), 8))
-
-
 def print_code(code):
     """Print the balance code as figures, one per array."""
     for array in ARRAYS:

@@ -1,5 +1,6 @@
 """Supply bench: active and powered-down current of the front end woken by its sequencer."""
 
+import math
 import os
 import sys
 import tomllib
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal.bench.duplex import SEQUENCER
-from kelbal.bench.frontend import ROOT, breakpoint_grid, deck, environment, log
+from kelbal.bench.frontend import ROOT, deck, environment, log
 from kelbal.measure import average_current, crossing, read_table, ring_amplitude
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import Code
@@ -139,6 +140,13 @@ def stop_time(mode):
     return SLEEP + POWER_DOWN_S + 5e-9
 
 
+def grid(start, stop, spacing):
+    """PWL corners every spacing from start to at least stop, alternating in level."""
+    count = math.ceil((stop - start) / spacing - 1e-9)
+    points = [f"{start + index * spacing:.6e} {index % 2}m" for index in range(count + 1)]
+    return "\n+ ".join(" ".join(points[first:first + 8]) for first in range(0, len(points), 8))
+
+
 def body(vdd, mode):
     """Sources, sequencer and transient of one run; the powered-down run sleeps after ready."""
     stop = stop_time(mode)
@@ -165,7 +173,7 @@ def body(vdd, mode):
     if mode == "active":
         lines += [
             "* Breakpoints through the active window only",
-            f"Vgrid grid 0 pwl(\n+ {breakpoint_grid(ACTIVE_START - PERIOD, stop, ACTIVE_GRID)})",
+            f"Vgrid grid 0 pwl(\n+ {grid(ACTIVE_START - PERIOD, stop, ACTIVE_GRID)})",
             "Rgrid grid 0 1k",
         ]
     lines += [
