@@ -310,10 +310,11 @@ row names the CI run.
        moved from gear at up to 5 ps over 85 ns to the trapezoidal rule at 12.5 ps over
        65.5 ns (finding 23). CI prints the configuration's CPU time and the sum of its
        run times.
-     - CI run of commit 4c36c91 on a clean clone: the kelbal configuration used 107.5
-       CPU-minutes (6307 s user and 144 s system), its run folders' times add up to
-       108.1 min, and it took 19 min 35 s on 8 cores (98.4 CPU-minutes in the run of
-       commit 63c4a2d); README, Benchmark; tests/test_signoff_cost.py
+     - CI run of commit 55419d6 on a clean clone: the kelbal configuration used 90.2
+       CPU-minutes (5298 s user and 114 s system), its run folders' times add up to
+       89.2 min, and it took 16 min 32 s on 8 cores (98.4 and 107.5 CPU-minutes in the
+       runs of commits 63c4a2d and 4c36c91); README, Benchmark;
+       tests/test_signoff_cost.py
    * - 26
      - R_BAL = k/Re(Y_ant) leaves out the 1.07 mS that the BAL end already carries, so
        VSWR 2.0 needs 41.6 to 192 ohm, and a 190 ohm base leaves 4 of 16 phases out of
@@ -340,7 +341,7 @@ row names the CI run.
        most 0.1 pF more off capacitance at BAL, and cant_range's residue in place of
        the fixed pad shunt. Not built in this release. The margin is now 0.09 dB at
        ss_hot, where the trim takes a deeper null on the high-capacitance branch
-       (tx_loss 3.907 dB in the CI run of commit 4c36c91).
+       (tx_loss 3.907 dB in the CI run of commit 55419d6).
      - Not yet covered. Planned: trim bench (tx_loss) at every corner with the banks at
        code 0, checked on the schematic before drawing
    * - 29

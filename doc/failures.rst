@@ -464,9 +464,9 @@ Fix
    after ready; the stability bench runs the trapezoidal rule at 12.5 ps from a kick at
    5 ns to 65.5 ns. Doubling the duplex bench's breakpoint spacing to 80 ps was tried
    and reverted, because it read the isolation 5 dB low at tt (51.8 against 56.7 dB in
-   ``signoff sim`` runs). In the clean-clone CI runs of commits 63c4a2d and 4c36c91 the
-   configuration used 98.4 and 107.5 CPU-minutes, and its run folders' times add up to
-   97.4 and 108.1 min.
+   ``signoff sim`` runs). In the clean-clone CI runs of commits 63c4a2d, 4c36c91 and
+   55419d6 the configuration used 98.4, 107.5 and 90.2 CPU-minutes, and its run
+   folders' times add up to 97.4, 108.1 and 89.2 min.
 
 Duplex isolation moved by how its breakpoint times were written
 ---------------------------------------------------------------
@@ -487,5 +487,5 @@ Cause
 
 Fix
    Each bench keeps its own grid writer, as before, so the duplex figures are again
-   those of the runs of commits 63c4a2d and 4c36c91. The sensitivity stays: a few
+   those of the runs of commits 63c4a2d and 4c36c91 (CI run of commit 55419d6). The sensitivity stays: a few
    tenths of a dB against a margin of 17 dB to the 40 dB limit.

@@ -24,8 +24,8 @@ the switches' own parasitics.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 4c36c91 on a clean clone on
-2026-12-20 (the run of commit 63c4a2d gave the same figures), which simulates the three arrays from their capacitance extraction, the
+Every figure below comes from the `.ci/run` of commit 55419d6 on a clean clone on
+2026-12-20 (the runs of commits 63c4a2d and 4c36c91 gave the same figures), which simulates the three arrays from their capacitance extraction, the
 LNA, bias and coil as schematics and the sequencer as its routed netlist, with every
 code and enable pin driven from a kit buffer (sky130_fd_sc_hd__buf_2) on the chip's own
 vdd and vss, as the radio's register would drive them. It ended SIGNOFF PASS for rbal,
@@ -104,7 +104,7 @@ note. The datasheet explains it.
 ## Antenna coverage
 
 The figures of this section come from the coverage bench in the `.ci/run` of commit
-4c36c91, composed from the extracted arrays with the LNA, bias and coil as schematics.
+55419d6, composed from the extracted arrays with the LNA, bias and coil as schematics.
 A radio's antenna is not 50 ohm, and a handset's antenna tuner holds it to a VSWR of
 about 2:1. The coverage bench (kelbal/bench/coverage.py, every corner) composes the
 small-signal front end at 2.0 GHz from one loaded circuit of the front end with ports in
@@ -151,7 +151,7 @@ by side.
 
 Every array passes the kit's KLayout deck and Magic's full rules with no violation and
 matches its schematic in LVS (areas and wiring from signoff's lvs and pex checks in
-the CI run of commit 4c36c91). In the common-centroid arrays each bit's units are spread over the array, so
+the CI run of commit 55419d6). In the common-centroid arrays each bit's units are spread over the array, so
 a bit's switch sits at the array's edge beside its drain spine, not beside each unit.
 The R_BAL bits 0 to 4 keep single resistors, because splitting them into equal units
 adds a contact head to each unit and moves its value by up to 7%. Their lengths are
@@ -173,7 +173,7 @@ blocks' AC at that code, writes the tables and then simulates the same fixture a
 with the model in place of the blocks. It prints each figure under a name that says
 whether it comes from the transistors or the model. The agreement row,
 model_isolation, is the larger difference at 1.94 and 2.06 GHz: 0.26, 0.08, 0.40 and
-1.16 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit 4c36c91). The model's noise
+1.16 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit 55419d6). The model's noise
 figure is within 0.25 dB of the transistors' at every corner in the third release's CI
 run, a figure that no row judges. The arrays and the LNA need their supply port, because the chip's vdd moves
 against vss at 2 GHz (doc/failures.rst).
@@ -196,19 +196,19 @@ with a seeded random pd pattern over 20000 cycles (pulses shorter than the
 synchroniser, pd rising and reset in every state), and by tb/wake_seq_reset.sv, which
 counts any X or Z on bias_en, lna_en or ready from the first clock edge in reset. The
 seqbench command bench runs both, and printed 0 failures and 0 unknown outputs in the
-CI run of commit 4c36c91.
+CI run of commit 55419d6.
 
 scripts/seqflow.sh takes wake_seq through the stock OpenROAD flow on sky130hd
 (flow/wake_seq/) with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95), a 5% derate
 and a 26 MHz clock, then times the routed design with one corner loaded at a time. In
-the CI run of commit 4c36c91 the worst setup slack was 8.81 ns, the worst hold slack
+the CI run of commit 55419d6 the worst setup slack was 8.81 ns, the worst hold slack
 0.235 ns and the detailed router left no violation. The clock tree is built behind the clock gate only
 (three clkbuf_2), so the free-running clock stays a 4.06 fF wire to the two
 synchroniser flops and the gate, and the build fails if a buffer other than clkbuf_1 or
 clkbuf_2 sits ahead of the gate. The flow's final netlist is mapped to the kit's cells
 with each net's extracted wire capacitance (build/seqflow/wake_seq_routed.spice), and
 the supply, wakeup and duplex benches simulate it. The powered-down current at ff_hot
-is 1.183 uA on it (CI run of commit 4c36c91, arrays extracted, code pins driven from
+is 1.183 uA on it (CI run of commit 55419d6, arrays extracted, code pins driven from
 their register buffers), against 1.169 uA on the synthesised netlist without a clock
 tree (CI run of commit 026b9be).
 The clock's 50 ohm source, not vdd, charges the clock input and its wire, about 12 fF.
@@ -219,32 +219,34 @@ The sum of the run times of `signoff run signoff/kelbal.toml` must stay under 15
 CPU-minutes, so that a machine with 2 cores can run CI within its 120 minutes. CI counts
 the configuration's CPU time with `/usr/bin/time` over signoff and every simulation under
 it, and `scripts/signoff_cost.py` adds up the run folders' times. In the `.ci/run` of
-commit 4c36c91 on a clean clone on 8 cores:
+commit 55419d6 on a clean clone on 8 cores:
 
 | Measure | Value |
 |---|---|
-| CPU time of the kelbal configuration | 107.5 min (6307 s user, 144 s system) |
-| Sum of its 52 run folders' times | 108.1 min |
-| Its wall time on 8 cores | 19 min 35 s |
+| CPU time of the kelbal configuration | 90.2 min (5298 s user, 114 s system) |
+| Sum of its 52 run folders' times | 89.2 min |
+| Its wall time on 8 cores | 16 min 32 s |
 | Setup, build (with the sequencer's OpenROAD flow) and the Python tests | about 3 min |
-| The rbal, cbal and cant configurations | 26, 9 and 6 s |
-| Whole `.ci/run` on 8 cores | about 23 min |
-| Estimate on 2 cores: build, tests and arrays, then half the CPU sum | about 4 + 54 = 58 min |
+| The rbal, cbal and cant configurations | 24, 9 and 7 s |
+| Whole `.ci/run` on 8 cores | about 20 min |
+| Estimate on 2 cores: build, tests and arrays, then half the CPU sum | about 4 + 45 = 49 min |
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| wakeup | 4 | 34.7 | 9.1 (tt) |
-| duplex | 4 | 26.2 | 6.9 (ff_hot) |
-| supply | 2 | 19.5 | 11.8 (ff_hot, powered down) |
-| stress | 4 | 8.9 | |
-| stability | 4 | 7.4 | |
-| trim | 14 | 4.4 | |
-| coverage | 4 | 2.3 | |
-| seqflow, model, rbal and the rest | 16 | 4.7 | |
+| wakeup | 4 | 31.4 | 8.2 (tt) |
+| duplex | 4 | 24.0 | 6.3 (ff_hot) |
+| supply | 2 | 14.8 | 9.6 (ff_hot, powered down) |
+| stress | 4 | 5.3 | |
+| stability | 4 | 5.0 | |
+| trim | 14 | 3.6 | |
+| coverage | 4 | 1.6 | |
+| seqflow, model, rbal and the rest | 16 | 3.5 | |
 
-The run of commit 63c4a2d, with the same benches and figures, used 98.4 CPU-minutes
-(97.4 min of run-folder time, 17 min 7 s of wall time), so single runs vary by about
-10% from one CI run to the next.
+The runs of commits 63c4a2d and 4c36c91, with the same benches and figures, used 98.4
+and 107.5 CPU-minutes (97.4 and 108.1 min of run-folder time, 17 min 7 s and 19 min
+35 s of wall time), so the same configuration varies by about a fifth from one CI run
+to the next. The largest of the three, 107.5 CPU-minutes, is the one to hold against
+the 150-minute budget, and on 2 cores it gives about 4 + 54 = 58 min.
 
 The cut comes from running each transient only as long as its measurement needs: the
 supply bench runs its active transient only at tt and its powered-down one only at
@@ -260,7 +262,7 @@ from the 8-core run, not a run.
 
 ## What was run and what was not
 
-Run: `.ci/run` of commit 4c36c91 on a clean clone with ../shared beside it and an empty
+Run: `.ci/run` of commit 55419d6 on a clean clone with ../shared beside it and an empty
 HOME, which builds the sequencer (Yosys and the OpenROAD flow), the register buffer, the
 GDS of the balance core and the OpenVAF model, runs the 356 Python tests, and signs off
 every configuration: each array's DRC in KLayout and Magic, LVS and its row on the
@@ -268,10 +270,12 @@ extraction; every row of signoff/kelbal.toml at its corners, with the trim bench
 seeded mismatch samples at tt, the coverage bench with its transistor check at tt and
 ff_hot, the model bench, the sequencer's bench, reset test and flow; and the planted
 faults. It ended exit 0 with SIGNOFF PASS for rbal, cbal and cant and SIGNOFF OPEN for
-kelbal (25 of 26 spec items, faults 3 of 3 caught), and the run of commit 63c4a2d before
-it, with one fewer test, ended the same with the same figures. `make datasheet`
-(doc/datasheet.md and doc/plots/) was run on each clone's build after CI, and the two
-differ only in the line that names the run. Outside CI, in this release: single `signoff sim` runs of the changed
+kelbal (25 of 26 spec items, faults 3 of 3 caught). The runs of commits 63c4a2d (one
+fewer test) and 4c36c91 before it ended the same with the same figures, and the run of
+commit 9c0e7dc ended the same with the duplex figures a few tenths of a dB apart
+(doc/failures.rst). `make datasheet` (doc/datasheet.md and doc/plots/) was run on the
+builds of the 63c4a2d, 4c36c91 and 55419d6 clones after CI, and the outputs differ only
+in the line that names the run. Outside CI, in this release: single `signoff sim` runs of the changed
 benches at one or more corners while they were designed (the figures quoted in
 doc/design_review.rst for findings 20 to 25 come from them), and scratch runs of the
 coverage bench's composition against hand-placed deep nulls. Earlier releases ran the
