@@ -9,11 +9,22 @@ import numpy as np
 SIZES = {"rb": 512, "cb": 32, "ca": 32}
 ARRAYS = ("rb", "cb", "ca")
 
-# C_BAL code that the C_ANT choice aims at, low in the range because the BAL
-# node already carries wiring, LNA and switch capacitance
-CB_TARGET = 8
+# The Newton step aims C_BAL at the lowest code that keeps C_ANT this many LSB
+# inside its range, because every step of C_BAL costs k times as much at ANT
+CA_MARGIN = 2
 
 MAX_EVALUATIONS = 80
+
+# Least-loss null: the least C_BAL at which a code reaches this isolation, the stretch
+# row plus 10 dB for the drift until the next trim
+REACH_DB = 55.0
+
+# Neighbourhood of the least-loss code that the refinement searches, in LSB
+REFINE_SPAN = {"rb": (-2, 2), "cb": (0, 2), "ca": (-2, 2)}
+
+# Evaluations kept back for the refinement, and its best-predicted codes tried first
+REFINE_RESERVE = 20
+REFINE_CANDIDATES = 6
 
 # Lattice points tried after the Newton steps, best predicted first
 CANDIDATES = 8
@@ -118,10 +129,12 @@ def _slopes(count, code, base, steps):
 
 
 def _newton(code, base, slopes):
-    """Solve the linear bridge for real codes, choosing C_ANT so that C_BAL lands near its target.
+    """Solve the linear bridge for real codes at the lowest C_BAL that keeps C_ANT inside.
 
     With three arrays and one complex equation, C_ANT is the free one: for each of its
-    codes the R_BAL and C_BAL codes that zero the error follow from a 2 by 2 solve.
+    codes the R_BAL and C_BAL codes that zero the error follow from a 2 by 2 solve. The
+    lowest C_BAL whose C_ANT stays CA_MARGIN LSB inside its range is kept, and where none
+    fits, the solution nearest to the ranges (to the LSB) at the lowest C_BAL.
     """
     matrix = np.array([[slopes["rb"].real, slopes["cb"].real], [slopes["rb"].imag, slopes["cb"].imag]])
     if abs(np.linalg.det(matrix)) < 1e-30:
@@ -132,8 +145,10 @@ def _newton(code, base, slopes):
         step = np.linalg.solve(matrix, [-remainder.real, -remainder.imag])
         rb = code.rb + step[0]
         cb = code.cb + step[1]
-        inside = 0 <= rb <= SIZES["rb"] - 1 and 0 <= cb <= SIZES["cb"] - 1
-        score = (0 if inside else 1, abs(cb - CB_TARGET) if inside else abs(cb - CB_TARGET) + abs(rb))
+        inside = (0 <= rb <= SIZES["rb"] - 1 and -0.5 <= cb <= SIZES["cb"] - 0.5
+                  and CA_MARGIN <= ca <= SIZES["ca"] - 1 - CA_MARGIN)
+        outside = max(-rb, rb - (SIZES["rb"] - 1), 0) + max(-cb, cb - (SIZES["cb"] - 1), 0)
+        score = (0, cb) if inside else (1, round(outside), cb)
         if best is None or score < best[0]:
             best = (score, rb, cb, ca)
     _, rb, cb, ca = best
@@ -144,16 +159,25 @@ def _newton(code, base, slopes):
     )
 
 
-def search(evaluate, start=Code(256, CB_TARGET, 16), max_evaluations=MAX_EVALUATIONS, newton_steps=3):
-    """Find the code with the smallest bridge error.
+def search(evaluate, start=Code(256, 8, 16), max_evaluations=MAX_EVALUATIONS, newton_steps=3,
+           bal_capacitance=None):
+    """Find the code of least loss that nulls the bridge.
 
     evaluate(code) returns the signed complex bridge error (for example the TX gain over
-    the ANT gain at the RX port). Two or three probes give Newton steps for R and C, and a
-    coordinate search of 2 LSB on each array finishes. The best code is always returned.
-    Where it sits at an array end and the null lies beyond that end, out_of_range names
-    the arrays, and the code's own error says whether it is still usable.
+    the ANT gain at the RX port). Two or three probes give Newton steps for R and C at the
+    lowest C_BAL that keeps C_ANT inside its range. Only C_ANT - k C_BAL is fixed by the
+    antenna, so several codes null the bridge, and the one with less capacitance on both
+    coil ends loses less TX power. The search therefore takes the least capacitance at BAL
+    (bal_capacitance(cb), the C_BAL code itself by default) at which an evaluated code
+    reaches REACH_DB, refines around it, and returns the deepest code of that
+    neighbourhood. Where no code reaches REACH_DB, a coordinate search of 2 LSB on each
+    array finishes and the deepest code is returned. Where that code sits at an array end
+    and the null lies beyond that end, out_of_range names the arrays, and the code's own
+    error says whether it is still usable.
     """
-    count = _Counter(evaluate, max_evaluations)
+    capacitance = bal_capacitance or float
+    count = _Counter(evaluate, max_evaluations - min(REFINE_RESERVE, max_evaluations // 4))
+    reach = 10 ** (-REACH_DB / 20)
     steps = {"rb": 16, "cb": 2, "ca": 2}
     code = start
     slopes = {}
@@ -173,18 +197,100 @@ def search(evaluate, start=Code(256, CB_TARGET, 16), max_evaluations=MAX_EVALUAT
             code, base = following, following_error
             steps = {"rb": 4, "cb": 1, "ca": 1}
             slopes = _slopes(count, code, base, steps)
+
+        # Lattice points predicted to reach, least capacitance first
         code, base = count.best()
-        for candidate in _lattice(code, base, slopes)[:CANDIDATES]:
-            count(candidate)
-        code, base = count.best()
-        code = _coordinate(count, code, base)
+        points = _lattice(code, base, slopes)
+        reaching = [point for error, point in points if error <= reach]
+        reaching.sort(key=lambda point: (capacitance(point.cb), point.cb))
+        for candidate in reaching[:CANDIDATES]:
+            if abs(count(candidate)) <= reach:
+                break
+
+        # Deepest null where none reached
+        if not _reached(count, reach):
+            code, base = count.best()
+            for _, candidate in points[:CANDIDATES]:
+                count(candidate)
+            code, base = count.best()
+            _coordinate(count, code, base)
     except _BudgetSpent:
         pass
-    code, error = count.best()
+
+    count.budget = max_evaluations
+    reached = _reached(count, reach)
+    if reached:
+        centre = min(reached, key=lambda item: (capacitance(item[0].cb), abs(item[1])))[0]
+        try:
+            _refine(count, centre, slopes)
+        except _BudgetSpent:
+            pass
+        code, error = min(((point, value) for point, value in count.cache.items() if _near(point, centre)),
+                          key=lambda item: abs(item[1]))
+    else:
+        code, error = count.best()
     beyond = ()
     if code.at_end():
         beyond = tuple(_beyond_end(code, error, _local_slopes(count.cache, code, slopes)))
     return Result(code, error, len(count.cache), count.history, beyond)
+
+
+def _reached(count, reach):
+    return [(point, value) for point, value in count.cache.items() if abs(value) <= reach]
+
+
+def _near(code, centre):
+    return all(low <= getattr(code, array) - getattr(centre, array) <= high
+               for array, (low, high) in REFINE_SPAN.items())
+
+
+def _refine(count, centre, slopes):
+    """Search the neighbourhood of the least-loss code for its deepest null.
+
+    Local slopes come from one probe on each array inside the neighbourhood. Every pair of
+    C_BAL and C_ANT codes there gets the R_BAL code that the slopes predict, the best
+    predicted are tried, and a coordinate search of 1 LSB inside the neighbourhood
+    finishes.
+    """
+    base = count.cache[centre]
+    local = dict(slopes)
+    for array, step in (("rb", 2), ("cb", 1), ("ca", 1)):
+        probe = centre.moved(array, step)
+        if probe == centre or not _near(probe, centre):
+            probe = centre.moved(array, -step)
+        if probe != centre and _near(probe, centre):
+            local[array] = (count(probe) - base) / (getattr(probe, array) - getattr(centre, array))
+
+    predicted = []
+    span = REFINE_SPAN
+    for cb_step in range(span["cb"][0], span["cb"][1] + 1):
+        for ca_step in range(span["ca"][0], span["ca"][1] + 1):
+            remainder = base + local["cb"] * cb_step + local["ca"] * ca_step
+            rb_real = -(remainder * local["rb"].conjugate()).real / abs(local["rb"]) ** 2
+            rb_real = min(max(rb_real, span["rb"][0]), span["rb"][1])
+            for rb_step in {math.floor(rb_real), math.ceil(rb_real)}:
+                candidate = Code(centre.rb + rb_step, centre.cb + cb_step, centre.ca + ca_step)
+                if not all(0 <= getattr(candidate, array) < SIZES[array] for array in ARRAYS):
+                    continue
+                predicted.append((abs(remainder + local["rb"] * rb_step), candidate))
+    predicted.sort(key=lambda item: (item[0], item[1].rb, item[1].cb, item[1].ca))
+    for _, candidate in predicted[:REFINE_CANDIDATES]:
+        count(candidate)
+
+    # Polish inside the neighbourhood
+    code, value = min(((point, error) for point, error in count.cache.items() if _near(point, centre)),
+                      key=lambda item: abs(item[1]))
+    improved = True
+    while improved:
+        improved = False
+        for array in ARRAYS:
+            for step in (-1, 1):
+                probe = code.moved(array, step)
+                if probe == code or not _near(probe, centre):
+                    continue
+                error = count(probe)
+                if abs(error) < abs(value):
+                    code, value, improved = probe, error, True
 
 
 def _local_slopes(cache, code, fallback):
@@ -229,10 +335,11 @@ def _beyond_end(code, error, slopes):
 
 
 def _lattice(code, base, slopes):
-    """Integer codes near the linear null for every C_ANT code, sorted by predicted error.
+    """Integer codes near the linear null for every C_ANT code, with their predicted errors, best first.
 
     C_BAL and C_ANT steps form a lattice in the imaginary part, so the nearest integer
-    point of one array alone can sit far from the best pair.
+    point of one array alone can sit far from the best pair. C_BAL's bottom code is kept,
+    because the least-loss null often lies there.
     """
     matrix = np.array([[slopes["rb"].real, slopes["cb"].real], [slopes["rb"].imag, slopes["cb"].imag]])
     points = []
@@ -242,12 +349,12 @@ def _lattice(code, base, slopes):
         rb_real, cb_real = code.rb + step[0], code.cb + step[1]
         for rb in {math.floor(rb_real), math.ceil(rb_real)}:
             for cb in {math.floor(cb_real), math.ceil(cb_real)}:
-                if not (1 <= rb <= SIZES["rb"] - 2 and 1 <= cb <= SIZES["cb"] - 2):
+                if not (1 <= rb <= SIZES["rb"] - 2 and 0 <= cb <= SIZES["cb"] - 2):
                     continue
                 predicted = remainder + slopes["rb"] * (rb - code.rb) + slopes["cb"] * (cb - code.cb)
                 points.append((abs(predicted), Code(rb, cb, ca)))
     points.sort(key=lambda item: (item[0], item[1].rb, item[1].cb, item[1].ca))
-    return [point for _, point in points]
+    return points
 
 
 def _coordinate(count, code, base):

@@ -70,12 +70,61 @@ def test_null_reached_from_far_start():
     assert isolation_db(evaluate, result.code) > 60
 
 
-def test_c_ant_keeps_c_bal_low():
-    # Several C_ANT codes can null the bridge; the search keeps C_BAL near its low target
-    evaluate = bridge(200.0, 12.0, 16)
+@pytest.mark.parametrize("null", [(200.0, 17.0, 19), (300.4, 22.0, 25), (150.3, 16.0, 18)])
+def test_line_of_nulls_returns_least_c_bal(null):
+    # Without the coupling term every code with C_ANT - k C_BAL fixed nulls equally deep:
+    # C_BAL up 5 and C_ANT up 3 together move nothing
+    rb_null, cb_null, ca_null = null
+    evaluate = bridge(rb_null, cb_null, ca_null, coupling=0.0)
+    lowest = int(cb_null) % 5
+    while ca_null - 3 * (cb_null - lowest) / 5 < 0:
+        lowest += 5
     result = search(evaluate)
-    assert 4 <= result.code.cb <= 12
-    assert isolation_db(evaluate, result.code) > 60
+    found = isolation_db(evaluate, result.code)
+    print(f"nulls along C_BAL {lowest}, {lowest + 5}, ...: found {result.code} at {found:.1f} dB "
+          f"after {result.evaluations} evaluations")
+    assert result.code.cb <= lowest + 2
+    assert found > 65
+    assert result.evaluations <= 80
+    assert result.in_range
+
+
+def test_least_c_bal_code_reaching_is_kept():
+    # C_BAL 1 and 2 reach 56 dB, 3 LSB below the first exact null at C_BAL 4, which the
+    # search must not climb to
+    evaluate = bridge(88.6, 9.0, 14, coupling=0.0)
+    result = search(evaluate)
+    found = isolation_db(evaluate, result.code)
+    print(f"found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
+    assert result.code.cb <= 2
+    assert found > 55
+
+
+def test_least_c_bal_null_is_refined():
+    # The first code to reach 55 dB sits on the way up the ridge; the refinement must find
+    # the exact null 1 LSB of C_BAL above it
+    evaluate = bridge(240.3, 6.0, 12, coupling=0.0)
+    result = search(evaluate)
+    found = isolation_db(evaluate, result.code)
+    print(f"found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
+    assert result.code.cb <= 3
+    assert found > 65
+
+
+def test_no_code_reaching_returns_deepest():
+    # Scaling every error by 40 (32 dB) leaves no code at 55 dB, so the deepest is kept
+    ideal = bridge(200.3, 9.6, 14)
+
+    def evaluate(code):
+        return 40 * ideal(code)
+
+    result = search(evaluate)
+    best = best_isolation_db(evaluate, [199, 200, 201])
+    print(f"found {result.code} at {result.isolation_db():.1f} dB, best {best:.1f} dB, "
+          f"{result.evaluations} evaluations")
+    assert best < 55
+    assert abs(result.error) == min(abs(value) for _, value in result.history)
+    assert result.isolation_db() > best - 6
 
 
 def test_null_beyond_rbal_top_is_flagged():
