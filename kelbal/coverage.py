@@ -282,9 +282,14 @@ class Composition:
     def isolation_db(self, code, z_antenna):
         return -20 * math.log10(abs(self.bridge_error(code, z_antenna)) + 1e-30)
 
+    def bal_capacitance(self, value):
+        """C_BAL's capacitance at a code, from its table at the corner."""
+        return self.arrays["cbal"].admittance(value)[0, 0].imag / (2 * math.pi * self.frequency)
+
     def trim(self, z_antenna, start=Code(256, 8, 16)):
         """Balance code search on the composition; returns kelbal.trim's Result."""
-        return search(lambda code: self.bridge_error(code, z_antenna), start=start)
+        return search(lambda code: self.bridge_error(code, z_antenna), start=start,
+                      bal_capacitance=self.bal_capacitance)
 
     def null_admittance(self, code, z_antenna):
         """Shunt admittance at BAL, on top of the arrays at the code, that nulls the TX gain.

@@ -225,6 +225,27 @@ def test_trim_reaches_a_null_on_the_composition():
     assert result.evaluations <= 80
 
 
+def test_bal_capacitance_from_the_table():
+    composed = composition()
+    values = [composed.bal_capacitance(code) for code in range(32)]
+    print(f"C_BAL table from {values[0] * 1e15:.1f} to {values[-1] * 1e15:.1f} fF")
+    assert values[-1] > values[0]
+    assert values[5] == pytest.approx(composed.arrays["cbal"].admittance(5)[0, 0].imag / OMEGA)
+
+
+def test_check_antennas_hold_fifty_ohm():
+    from kelbal.bench.coverage import check_antennas
+
+    composed = composition()
+    trims = {"circle": [(complex(z), composed.trim(z)) for z in ANTENNAS[1:]]}
+    center = composed.trim(50.0)
+    chosen = check_antennas(composed, trims, center)
+    labels = [need["label"] for need in chosen]
+    print(f"check antennas {labels}")
+    assert len(chosen) == 4 and len(set(labels)) == 4
+    assert chosen[-1]["z"] == 50.0 and chosen[-1]["code"] == center.code
+
+
 def test_round_trip(tmp_path):
     composed = composition()
     composed.save(tmp_path / "coverage.json")

@@ -225,8 +225,12 @@ def trim_circles(composition):
     return trims
 
 
-def check_antennas(composition, trims):
-    """The antennas needing the highest R_BAL and the two extremes of C_ANT - k C_BAL."""
+def check_antennas(composition, trims, center):
+    """The antennas needing the highest R_BAL and the two extremes of C_ANT - k C_BAL, and 50 ohm.
+
+    The 50 ohm antenna nulls deeply at every corner, where a small error in either gain
+    shows most, while the circles' extremes end at an array end.
+    """
     needs = []
     for name, results in trims.items():
         for index, (z, result) in enumerate(results):
@@ -237,6 +241,9 @@ def check_antennas(composition, trims):
     for pick in (max, min):
         rest = [need for need in needs if need not in chosen]
         chosen.append(pick(rest, key=lambda need: need["c_eff"]))
+    resistance, capacitance = composition.needed_balance(center.code, 50.0)
+    chosen.append({"label": "ohm50", "z": complex(50.0), "code": center.code,
+                   "r_bal": resistance, "c_eff": capacitance})
     for need in chosen:
         log(f"check antenna {need['label']}: {need['z']:.1f} ohm, needs R_BAL {need['r_bal']:.1f} ohm "
             f"and C_ANT - k C_BAL {need['c_eff'] * 1e12:.3f} pF, composed code {need['code']}")
@@ -296,7 +303,8 @@ def main():
 
         agreement = None
         if corner in CHECK_CORNERS:
-            agreement = transistor_check(composition, check_antennas(composition, trims), folder / "transistors")
+            agreement = transistor_check(composition, check_antennas(composition, trims, center),
+                                         folder / "transistors")
         else:
             log(f"no transistor check at {corner or 'this corner'}, only at {' and '.join(CHECK_CORNERS)}")
     except (SimulationError, SearchError, CompositionError, OSError, ValueError, KeyError) as exc:

@@ -111,10 +111,21 @@ bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 2.0 GHz, which is close to linear in the R_BAL conductance and the two capacitances:
 
 1. Measure the antenna gain once at a start code (R_BAL 256, C_BAL 8, C_ANT 16).
-2. Probe each array a few codes away, and take Newton steps on the signed error.
-3. Finish with a search of two codes on each array around the best code.
+2. Probe each array a few codes away, and take Newton steps on the signed error, aimed
+   at the lowest C_BAL code that keeps C_ANT at least 2 LSB inside its range.
+3. Try the lattice codes predicted to reach 55 dB, least C_BAL first.
+4. Take the least C_BAL at which a tried code reaches 55 dB, and search R_BAL and C_ANT
+   within 2 LSB and C_BAL up to 2 LSB above it. The deepest code found there is the
+   result.
 
-It stops after at most 80 evaluations and always returns its best code. Where that code
+Only C_ANT - k C_BAL is set by the antenna, so several codes null the bridge, and each
+step of C_BAL up with k times as much at C_ANT puts more capacitance on both coil ends
+and costs insertion loss. The search therefore keeps the least capacitance at BAL that
+still gives 55 dB, the stretch isolation plus 10 dB for drift until the next trim. Where
+no code reaches 55 dB, a search of two codes on each array around the best code
+finishes, and the deepest code is returned.
+
+It stops after at most 80 evaluations and always returns a code. Where that code
 sits at the end of an array and the null lies beyond that end, the search also says so,
 and you judge the code by its own isolation, because a code that gives 43 dB is still
 usable. The codes that it chose on the extraction are these:
