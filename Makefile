@@ -1,6 +1,6 @@
 # Kelbal build
 
-.PHONY: all setup seq seqflow register layout model test check signoff crossings records datasheet clean
+.PHONY: all setup seq seqflow register layout model test check signoff crossings loss records datasheet clean
 
 SEQ_DIR := build/wake_seq
 LAYOUT_DIR := build/layout
@@ -88,6 +88,10 @@ datasheet: layout
 # Crossed-corner runs, outside CI
 crossings: all
 	python3 scripts/crossings.py
+
+# Loss coefficient at BAL on the transistors, outside CI
+loss: all
+	python3 scripts/loss_coefficient.py
 
 clean:
 	rm -rf build

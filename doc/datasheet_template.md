@@ -77,6 +77,38 @@ The device-stress row is the project's own and is open at ff_hot: with the suppl
 1.98 V, the chip's own supply peaks a few mV above it while the TX is on, and a closed
 R_BAL switch adds the RF swing of its drain. The other corners are met.
 
+## Insertion loss budget
+
+TX insertion loss (tx_loss) is the TX power available from the 50 ohm source over the
+power delivered into the 50 ohm antenna at 2.0 GHz. Capacitance on the coil ends raises
+it, because each capacitance at BAL must be matched by 1.5 times as much at ANT to keep
+the balance. On the transistors each 0.1 pF more at BAL, with the matching capacitance
+at ANT, costs 0.21 to 0.28 dB. A lumped bridge prices it at about a third of that.
+
+The coefficient was measured in two ways at each corner. A fixed MIM was added at BAL
+(the kit's sky130_fd_pr__cap_mim_m3_1, sized for 25 and 50 fF, bottom plate on vss) and
+the code searched again, and C_BAL was stepped by 5 LSB and C_ANT by about 3 LSB twice
+from the trimmed code, with R_BAL searched again at each point. The budget is the new
+fixed capacitance at BAL (with about 1.5 times as much at ANT) that takes each corner's
+trimmed tx_loss to 3.85 dB at the larger of its two coefficients:
+
+| Corner | Trimmed tx_loss (dB) | Fixed MIM (dB per 0.1 pF) | Fine bits (dB per 0.1 pF) | Budget at BAL (fF) |
+|---|---|---|---|---|
+| tt | 3.470 | 0.237 | 0.275 | 137 |
+| ss_cold | 3.601 | 0.248 | 0.234 | 100 |
+| ss_hot | 3.536 | 0.260 | 0.260 | 120 |
+| ff_hot | 3.456 | 0.210 | 0.236 | 166 |
+
+ss_cold sets the budget, so the new fixed capacitance at BAL must stay at or under
+100 fF, measured at 2.0 GHz at the corner, with both coarse banks at their lowest codes.
+That total covers the off capacitance of R_BAL's new bits and the off residue of the
+C_BAL range bank together. A MIM that adds 96 fF at ss_cold and ss_hot, with the code
+searched again, gave 3.819 and 3.800 dB. The figures come from `make loss` runs of
+commit 52be661 at the four corners, one `signoff sim` run of the trim bench's front end
+per point without mismatch samples, with the arrays from their capacitance extraction
+and the LNA, bias and coil as schematics. Every point is listed in "Loss coefficient at
+BAL" beside this datasheet.
+
 ## Junctions under the TX tone
 
 Open C_BAL and C_ANT switches hold their drains a threshold below vdd, so their
