@@ -1,6 +1,6 @@
 # Kelbal build
 
-.PHONY: all setup seq seqflow register layout model test check signoff crossings records datasheet clean
+.PHONY: all setup seq seqflow register layout merged model test check signoff crossings records datasheet clean
 
 SEQ_DIR := build/wake_seq
 LAYOUT_DIR := build/layout
@@ -10,7 +10,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-all: seq seqflow register layout model
+all: seq seqflow register layout merged model
 
 # Install the system and Python packages
 setup:
@@ -61,6 +61,21 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/balance_core.py spice/rbal.spice spice/cbal.spice spice/cant.spice
 	python3 layout/balance_core.py $(LAYOUT_DIR)
+
+# Array netlists with Magic's parallel fingers merged, which the configurations simulate
+MERGED_DIR := build/merged
+ARRAYS := rbal cbal cant
+MERGED := $(addprefix $(MERGED_DIR)/,$(addsuffix .spice,$(ARRAYS)))
+
+merged: $(MERGED)
+
+# Extract with merged set empty, because the configuration names the merged netlist, and signoff would
+# otherwise read that file in place of Magic's. The second extraction matches the merged netlists
+# against the schematics and Magic's capacitance.
+$(MERGED) &: $(LAYOUT_GDS) $(addprefix spice/,$(addsuffix .spice,$(ARRAYS))) signoff/kelbal.toml kelbal/merge.py
+	signoff extract -D merged= --to $(MERGED_DIR)/magic signoff/kelbal.toml $(ARRAYS)
+	for cell in $(ARRAYS); do python3 -m kelbal.merge $(MERGED_DIR)/magic/$$cell.spice $(MERGED_DIR)/$$cell.spice || exit 1; done
+	signoff extract --to $(MERGED_DIR)/checked signoff/kelbal.toml $(ARRAYS) || { rm -f $(MERGED); exit 1; }
 
 # Python tests
 test: all
