@@ -368,6 +368,120 @@ row names the CI run.
      - coverage bench at tt and ff_hot (0.002 dB and 0.004 degrees at worst);
        tests/test_coverage.py
 
+Review of the fourth release, part 1, and of the drawn LNA plan
+---------------------------------------------------------------
+
+Part 1 of the fourth release was read as a designer reads it (a clean-clone CI run of
+commit 84e3aeb, the composition, the register buffers, the stability bench and the
+coverage map), and the plan for the drawn LNA and bias was given to one reviewer with
+the specification and the built netlists, who worked cases by hand and with small
+numerical models. A later clean-clone CI run on a slower machine gave finding 38.
+Findings 35 and 36 belong to the drawn LNA and bias, which are not built yet, so their
+rows name the test or run planned for them. The runs named below are ``signoff sim``
+runs of the fourth release's part 2 on the drawn arrays' merged extraction unless the
+row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The search kept the deepest null it found, and several codes null the bridge
+       because only C_ANT - k C_BAL is fixed. At ss_hot it took C_BAL 17 and C_ANT 19
+       (63.4 dB, tx_loss 3.91 dB) where C_BAL 9 and C_ANT 14 gave 58.5 dB and 3.73 dB.
+     - high
+     - The search takes the least C_BAL capacitance (the code itself on the
+       transistors, the array's table in the composition) at which an evaluated code
+       reaches 55 dB, and returns the deepest code of its neighbourhood. The Newton
+       step aims C_BAL at the lowest code that keeps C_ANT 2 LSB inside its range in
+       place of a fixed target of 8. Where no code reaches 55 dB the deepest is
+       returned.
+     - tests/test_trim.py (three lines of equally deep nulls return a code within
+       2 LSB of their lowest C_BAL, and a bridge where no code reaches 55 dB returns its
+       deepest); trim bench at every corner: tx_loss 3.470, 3.601, 3.536 and 3.456 dB
+       and iso_null 68.5, 71.9, 61.3 and 76.1 dB at tt, ss_cold, ss_hot and ff_hot
+       (C_BAL codes 0, 2, 0 and 2), and 58.6 dB at worst over ten mismatch samples at
+       ss_hot
+   * - 32
+     - The coverage bench's transistor check met only antennas whose trims end at an
+       array end, so the composition was never checked at a deep null.
+     - low
+     - The 50 ohm antenna, trimmed on the composition, joins the three check antennas.
+     - coverage bench at tt and ff_hot (0.041 dB and 0.12 degrees at tt, 0.461 dB and
+       2.07 degrees at ff_hot, where the 50 ohm null is 76 dB deep);
+       tests/test_coverage.py
+   * - 33
+     - The least-capacitance rule alone returns an unrefined code of 55 to 58 dB,
+       whose centre residual tilts the band edges far enough to move the model's
+       agreement past 2 dB at ff_hot.
+     - high
+     - The search refines around the least-capacitance code, with R_BAL and C_ANT
+       within 2 LSB and C_BAL up to 2 LSB above it: one probe on each array gives local
+       slopes, the six best-predicted codes are tried and a 1 LSB coordinate search
+       inside the neighbourhood finishes. Twenty evaluations are kept for it.
+     - tests/test_trim.py (the lines of nulls reach more than 65 dB, and on four
+       bridges off the lattice the search returns a code up to 2 LSB above the least
+       C_BAL that reaches 55 dB, within 1 dB of the deepest there by brute force); model
+       bench
+       (model_isolation 0.073, 0.081, 0.566 and 1.424 dB at tt, ss_cold, ss_hot and
+       ff_hot)
+   * - 34
+     - The loss coefficient came from the lumped bridge (0.08 dB per 0.1 pF at BAL),
+       while trims on the transistors showed about three times that.
+     - high
+     - The coefficient is measured on the transistors at every corner, by fixed MIM
+       added at BAL with the code searched again and by closed fine bits along the line
+       of nulls: 0.21 to 0.28 dB per 0.1 pF at BAL. The new fixed capacitance at BAL
+       that keeps tx_loss at or under 3.85 dB at every corner is 100 fF, set by
+       ss_cold, and the datasheet's loss budget gives it. The check with the budget as
+       capacitors on the schematic belongs to the widened network, which is not built
+       yet.
+     - ``make loss`` (doc/loss_coefficient.rst, 24 points at four corners); datasheet,
+       Insertion loss budget
+   * - 35
+     - The noise figure is judged with no gate resistance, because the kit's nfet has
+       rgatemod = 0 and the extraction is capacitance only.
+     - medium
+     - In the plan: pair gates contacted at both ends, and the cost of the computed gate
+       and source resistance measured by a .noise run. Not built in this release.
+     - Not yet covered. Planned: .noise run at ss_hot with the computed resistances in a
+       copy of the schematic LNA, and the datasheet's noise budget
+   * - 36
+     - The example faults for the drawn LNA and bias change a connection or a size,
+       which LVS catches, so they test no row.
+     - medium
+     - In the plan: an LVS-clean slip that the LNA's gain row catches, and for the bias
+       one that LVS catches, said as such. Not built in this release.
+     - Not yet covered. Planned: the faults check of lna_core and bias
+   * - 37
+     - Magic extracts every finger as its own MOS, so each transient carried 402 array
+       fingers, and the coarse banks and the drawn LNA and bias would add more.
+     - medium
+     - ``make merged`` writes each drawn array from Magic's netlist with its parallel
+       fingers (the same nets, model, w and l) as one instance with m = N and
+       mult = N, which keeps the fingers' combined mismatch spread, and keeps every
+       capacitor. rbal goes from 75 MOS to 45, cbal from 96 to 30 and cant from 231 to
+       30. Every configuration names the merged netlist with its extracted key, and
+       signoff checks it against the schematic and Magic's capacitance.
+     - tests/test_merge.py (the merged and Magic's netlists agree within 1e-7 of
+       admittance at every code of every array, against the 0.1% limit); signoff runs
+       of rbal, cbal and cant (the same figures); stability bench at tt (the same code
+       and figures with 62 s of CPU in place of 197 s)
+   * - 38
+     - The CPU budget was met on a fast machine only: a clean-clone CI run of commit
+       84e3aeb on a 2.0 GHz machine took 247 CPU-minutes for the kelbal configuration,
+       and a 2-core machine of that kind would pass CI's 120 minutes.
+     - high
+     - The budget is held on the slowest machine met, by scaling the sum with the speed
+       probe (82 s of CPU on that machine). The merged netlists give the cut.
+     - README, Benchmark (the sum, the probe's time and the scaled sum of the named
+       clean-clone run)
+
 Crossed corners
 ---------------
 

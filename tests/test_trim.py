@@ -89,26 +89,20 @@ def test_line_of_nulls_returns_least_c_bal(null):
     assert result.in_range
 
 
-def test_least_c_bal_code_reaching_is_kept():
-    # C_BAL 1 and 2 reach 56 dB, 3 LSB below the first exact null at C_BAL 4, which the
-    # search must not climb to
-    evaluate = bridge(88.6, 9.0, 14, coupling=0.0)
+@pytest.mark.parametrize("cb_null", [6.2, 6.3, 7.1, 7.3])
+def test_least_c_bal_reaching_is_refined(cb_null):
+    # Off the lattice no code nulls exactly, so the least C_BAL that reaches 55 dB and the
+    # deepest code up to 2 LSB above it come from brute force over C_ANT at the R_BAL null
+    evaluate = bridge(240.3, cb_null, 12, coupling=0.0)
+    deepest = {cb: max(isolation_db(evaluate, Code(240, cb, ca)) for ca in range(32)) for cb in range(32)}
+    least = min(cb for cb, value in deepest.items() if value >= 55)
+    best = max(deepest[cb] for cb in range(least, least + 3))
     result = search(evaluate)
     found = isolation_db(evaluate, result.code)
-    print(f"found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
-    assert result.code.cb <= 2
-    assert found > 55
-
-
-def test_least_c_bal_null_is_refined():
-    # The first code to reach 55 dB sits on the way up the ridge; the refinement must find
-    # the exact null 1 LSB of C_BAL above it
-    evaluate = bridge(240.3, 6.0, 12, coupling=0.0)
-    result = search(evaluate)
-    found = isolation_db(evaluate, result.code)
-    print(f"found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
-    assert result.code.cb <= 3
-    assert found > 65
+    print(f"C_BAL null at {cb_null}: least C_BAL reaching 55 dB is {least}, best {best:.1f} dB up to 2 LSB "
+          f"above; found {result.code} at {found:.1f} dB after {result.evaluations} evaluations")
+    assert least <= result.code.cb <= least + 2
+    assert found > best - 1
 
 
 def test_no_code_reaching_returns_deepest():
