@@ -92,7 +92,8 @@ make check
 ```
 
 `make check` builds the sequencer through its OpenROAD flow, the register buffer, the
-core's GDS and the model, runs the tests, then runs `signoff run` on the drawn arrays
+core's GDS, the arrays' merged-finger netlists and the model, runs the tests, then runs
+`signoff run` on the drawn arrays
 (signoff/rbal.toml, cbal.toml and cant.toml) and on every row of the specification
 (signoff/kelbal.toml). Only the last line of `signoff run`, SIGNOFF PASS, is a
 sign-off. SIGNOFF OPEN means that every failing item is on the pending list,
@@ -102,8 +103,8 @@ signoff/pending. To run one bench at one corner:
 signoff sim signoff/kelbal.toml trim --corner tt
 ```
 
-`make crossings` (doc/corners.rst), `make records` (doc/records.md) and `make
-datasheet` stay outside CI. The last redraws doc/datasheet.md and its plots from the
+`make crossings` (doc/corners.rst), `make records` (doc/records.md), `make loss`
+(doc/loss_coefficient.rst) and `make datasheet` stay outside CI. The last redraws doc/datasheet.md and its plots from the
 last kelbal sign-off and needs `$PYTHON_EXE`, a Python with the klayout module.
 
 ## The drawn core
@@ -119,6 +120,13 @@ commit 55419d6, where every array passed KLayout and Magic DRC and matched its s
 | rbal | 3488 | 137 | One column a bit, drivers far from BAL. Bits 6 to 8 are 2, 4 and 8 units of bit 5's resistor |
 | cbal | 5817 | 208 | 31 units of 8 fF in common-centroid order inside a ring of dummies |
 | cant | 9954 | 313 | 31 units of 20 fF, as cbal |
+
+Magic extracts every finger as its own MOS. `make merged` writes each array's netlist
+with its parallel fingers (the same nets, model, w and l) as one instance with m = N and
+mult = N, so each merged device keeps the mismatch spread of all its fingers, and keeps
+every extracted capacitor. rbal goes from 75 MOS to 45, cbal from 96 to 30 and cant from
+231 to 30. Every configuration simulates these netlists, and tests/test_merge.py checks
+that they give Magic's admittance at 2.0 GHz within 0.1% at every code.
 
 ## Behavioural model
 
