@@ -97,6 +97,8 @@ Cw_ready ready vss 20f
 * Save the probes and run to 17 whole tone windows, three of them after ready
 .save v(pd) v(bias_en) v(lna_en) v(ready) v(outp) v(outn)
 + @m.xdut.xbias.xpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlna.xmt.msky130_fd_pr__nfet_01v8[id]
+* Factor with KLU, which takes a third of Sparse's time on these 4000 equations
+.option klu
 .tran 1n 1050.1n
 
 .control

@@ -489,3 +489,35 @@ Fix
    Each bench keeps its own grid writer, as before, so the duplex figures are again
    those of the runs of commits 63c4a2d and 4c36c91 (CI run of commit 55419d6). The sensitivity stays: a few
    tenths of a dB against a margin of 17 dB to the 40 dB limit.
+
+Sign-off at its CPU budget on a slower machine
+----------------------------------------------
+
+Symptom
+   A clean-clone CI run of commit 84e3aeb on a 2.0 GHz machine took 247 CPU-minutes
+   for signoff/kelbal.toml, where the speed probe takes 82 s (design review, finding 38).
+   With the arrays simulated from their merged-finger netlists, a ``signoff run`` of
+   the configuration on this project's machine (tree of commit d484e35) still used
+   94.4 CPU-minutes. The probe took 50.8 and 54.4 s there in two runs alone, so the
+   scaled sum was 142 to 153 minutes against 150. The wakeup, duplex and supply runs
+   took 36.1, 26.5 and 17.8 of the 94.1 minutes of run-folder time.
+
+Cause
+   ngspice on these machines factors the matrix with Sparse 1.3 unless told otherwise.
+   The transients hold about 4250 equations, and ``rusage`` on the first 396 ns of the
+   wake-up run at tt gave 36.8 s of its 137 s in factoring and 8.9 s in solving. Every
+   clock edge also costs about 100 time points with steps down to a fraction of a
+   picosecond, and a quarter of the time points are rejected, so the step count could
+   not come down without loosening the step control, which was not done. Integrating
+   with gear in place of the trapezoidal rule saved 5% on the powered-down supply run
+   and took longer than the trapezoidal rule over the whole wake-up run. Bypassing
+   unchanged devices added time points.
+
+Fix
+   Every transient deck (wakeup, duplex, supply, stress and stability) sets
+   ``.option klu``, so KLU factors the matrix. The first 396 ns of the wake-up run then
+   took 84 s instead of 139 s. In ``signoff sim`` runs the wake-up run at tt took 340 s
+   instead of 552 s, the duplex run at tt 253 s instead of 396 s and the powered-down
+   supply run at ff_hot 443 s instead of 653 s. Every figure was unchanged except the
+   duplex isolation at tt, 58.793 against 58.886 dB, which follows the step sequence
+   as the entry above says. .noise keeps Sparse 1.3, because KLU breaks it.

@@ -118,6 +118,8 @@ def kick_body(vdd, step=STEP, stop=STOP):
         f"Ikick xdut.bal ant pulse(0 {KICK_CURRENT:g} {KICK:.4e} {KICK_EDGE:.4e} {KICK_EDGE:.4e} "
         f"{KICK_WIDTH:.4e} 1)",
         f".option method={METHOD}",
+        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
+        ".option klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

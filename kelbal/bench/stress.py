@@ -245,6 +245,8 @@ def transient_body(vdd, enabled, nets):
         "* Enables through their register buffers",
         *enable_sources(level),
         ".option method=gear",
+        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
+        ".option klu",
         ".control",
     ]
     lines += [f"save {' '.join(saved[first:first + 8])}" for first in range(0, len(saved), 8)]

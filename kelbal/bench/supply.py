@@ -177,6 +177,8 @@ def body(vdd, mode):
             "Rgrid grid 0 1k",
         ]
     lines += [
+        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
+        ".option klu",
         f".save {COLUMNS}",
         ".control",
         f"tran {STEP:.3e} {stop:.6e}",
