@@ -516,8 +516,8 @@ Cause
 Fix
    Every transient deck (wakeup, duplex, supply, stress and stability) sets
    ``.option klu``, so KLU factors the matrix. The first 396 ns of the wake-up run then
-   took 84 s instead of 139 s. In ``signoff sim`` runs the wake-up run at tt took 340 s
-   instead of 552 s, the duplex run at tt 253 s instead of 396 s and the powered-down
-   supply run at ff_hot 443 s instead of 653 s. Every figure was unchanged except the
+   took 84 s instead of 139 s. In ``signoff sim`` runs the wake-up run at tt took 5.7
+   CPU-minutes against 9.2 minutes of run-folder time before, the duplex run at tt 4.2
+   against 6.5 and the supply run at ff_hot 7.4 against 10.9. Every figure was unchanged except the
    duplex isolation at tt, 58.793 against 58.886 dB, which follows the step sequence
    as the entry above says. .noise keeps Sparse 1.3, because KLU breaks it.
