@@ -378,8 +378,8 @@ the specification and the built netlists, who worked cases by hand and with smal
 numerical models. A later clean-clone CI run on a slower machine gave finding 38.
 Findings 35 and 36 belong to the drawn LNA and bias, which are not built yet, so their
 rows name the test or run planned for them. The runs named below are ``signoff sim``
-runs of the fourth release's part 2 on the drawn arrays' merged extraction unless the
-row names the CI run.
+runs of the fourth release's part 2 on the drawn arrays' extraction unless the row names
+the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -403,17 +403,19 @@ row names the CI run.
        returned.
      - tests/test_trim.py (three lines of equally deep nulls return a code within
        2 LSB of their lowest C_BAL, and a bridge where no code reaches 55 dB returns its
-       deepest); trim bench at every corner: tx_loss 3.470, 3.601, 3.536 and 3.456 dB
-       and iso_null 68.5, 71.9, 61.3 and 76.1 dB at tt, ss_cold, ss_hot and ff_hot
-       (C_BAL codes 0, 2, 0 and 2), and 58.6 dB at worst over ten mismatch samples at
-       ss_hot
+       deepest); trim bench at every corner in the CI run of commit efa9851: tx_loss
+       3.470, 3.601, 3.536 and 3.456 dB and iso_null 68.5, 71.7, 61.3 and 76.1 dB at
+       tt, ss_cold, ss_hot and ff_hot (C_BAL codes 0, 2, 0 and 2), and 64.8 dB at worst
+       over the ten mismatch samples at tt; a ``signoff sim`` run at ss_hot gave
+       58.6 dB at worst over ten samples there
    * - 32
      - The coverage bench's transistor check met only antennas whose trims end at an
        array end, so the composition was never checked at a deep null.
      - low
      - The 50 ohm antenna, trimmed on the composition, joins the three check antennas.
-     - coverage bench at tt and ff_hot (0.041 dB and 0.12 degrees at tt, 0.461 dB and
-       2.07 degrees at ff_hot, where the 50 ohm null is 76 dB deep);
+     - coverage bench at tt and ff_hot in the CI run of commit efa9851 (0.041 dB and
+       0.12 degrees at tt, 0.461 dB and 2.07 degrees at ff_hot, where the 50 ohm null
+       is 76 dB deep);
        tests/test_coverage.py
    * - 33
      - The least-capacitance rule alone returns an unrefined code of 55 to 58 dB,
@@ -427,9 +429,9 @@ row names the CI run.
      - tests/test_trim.py (the lines of nulls reach more than 65 dB, and on four
        bridges off the lattice the search returns a code up to 2 LSB above the least
        C_BAL that reaches 55 dB, within 1 dB of the deepest there by brute force); model
-       bench
-       (model_isolation 0.073, 0.081, 0.566 and 1.424 dB at tt, ss_cold, ss_hot and
-       ff_hot)
+       bench in the CI run of commit efa9851
+       (model_isolation 0.066, 0.087, 0.797 and 0.983 dB at tt, ss_cold, ss_hot and
+       ff_hot; 1.424 dB at ff_hot in a ``signoff sim`` run before the arrays were merged)
    * - 34
      - The loss coefficient came from the lumped bridge (0.08 dB per 0.1 pF at BAL),
        while trims on the transistors showed about three times that.
@@ -468,19 +470,22 @@ row names the CI run.
        capacitor. rbal goes from 75 MOS to 45, cbal from 96 to 30 and cant from 231 to
        30. Every configuration names the merged netlist with its extracted key, and
        signoff checks it against the schematic and Magic's capacitance.
-     - tests/test_merge.py (the merged and Magic's netlists agree within 1e-7 of
-       admittance at every code of every array, against the 0.1% limit); signoff runs
-       of rbal, cbal and cant (the same figures); stability bench at tt (the same code
-       and figures with 62 s of CPU in place of 197 s)
+     - tests/test_merge.py (the merged and Magic's netlists agree at every code of
+       every array within a relative 1e-3, and within 1.4e-7 in the runs made while it
+       was written); signoff runs of rbal, cbal and cant (the same figures but r_max,
+       108.899 against 108.891 ohm, finding on signoff/pending); stability bench at tt
+       (the same code and figures with 62 s of CPU in place of 197 s)
    * - 38
      - The CPU budget was met on a fast machine only: a clean-clone CI run of commit
        84e3aeb on a 2.0 GHz machine took 247 CPU-minutes for the kelbal configuration,
        and a 2-core machine of that kind would pass CI's 120 minutes.
      - high
      - The budget is held on the slowest machine met, by scaling the sum with the speed
-       probe (82 s of CPU on that machine). The merged netlists give the cut.
-     - README, Benchmark (the sum, the probe's time and the scaled sum of the named
-       clean-clone run)
+       probe (82 s of CPU on that machine). The merged netlists and KLU give the cut.
+     - README, Benchmark: the CI run of commit efa9851 on a clean clone used 71.7
+       CPU-minutes (71.4 min of run-folder time), the probe took 43.06 and 42.65 s
+       alone before and after it, and the scaled sum is 137.9 minutes. KLU in every
+       transient gave a third of the cut (doc/failures.rst)
 
 Crossed corners
 ---------------

@@ -309,6 +309,10 @@ Attempts
    supply only by a gate drive below vdd or a much wider switch, and the supply ripple
    leaves no margin for either at a 1.98 V supply.
 
+   The least-loss trim code of the fourth release's second part (R_BAL 73, C_BAL 2,
+   C_ANT 20 at ff_hot) reads 2.0094 V in the CI run of commit efa9851, from the same
+   kind of closed R_BAL switch. That is a new code, not a new attempt.
+
 Model isolation 4.9 dB off with the supply left out
 ---------------------------------------------------
 
@@ -520,4 +524,6 @@ Fix
    CPU-minutes against 9.2 minutes of run-folder time before, the duplex run at tt 4.2
    against 6.5 and the supply run at ff_hot 7.4 against 10.9. Every figure was unchanged except the
    duplex isolation at tt, 58.793 against 58.886 dB, which follows the step sequence
-   as the entry above says. .noise keeps Sparse 1.3, because KLU breaks it.
+   as the entry above says. .noise keeps Sparse 1.3, because KLU breaks it. In the
+   clean-clone CI run of commit efa9851 the configuration used 71.7 CPU-minutes, and
+   with the probe at 42.65 s alone after the run the scaled sum is 137.9 minutes.

@@ -1,16 +1,16 @@
 Sign-off runs
 =============
 
-The figures of the README and the datasheet come from the ``.ci/run`` of commit 55419d6
-on a clean clone on 2026-12-20, except where a section names another run.
+The figures of the README and the datasheet come from the ``.ci/run`` of commit efa9851
+on a clean clone on 2026-12-21, except where a section names another run.
 
 The run behind the figures
 --------------------------
 
 The run was made on a clean clone with ../shared beside it and an empty HOME. It built
 the sequencer (Yosys and the OpenROAD flow), the register buffer, the GDS of the balance
-core and the OpenVAF model, ran the 356 Python tests and signed off every
-configuration:
+core, the arrays' merged-finger netlists and the OpenVAF model, ran the 386 Python tests
+and signed off every configuration:
 
 * each array's DRC in KLayout and Magic, its LVS and its row on the extraction
 * every row of signoff/kelbal.toml at its corners, with the trim bench's ten seeded
@@ -18,8 +18,9 @@ configuration:
 * the model bench, the sequencer's bench, its reset test and its flow
 * the planted faults
 
-The run simulates the three arrays from their capacitance extraction, the LNA, bias and
-coil as schematics and the sequencer as its routed netlist. Every code and enable pin is
+The run simulates the three arrays from their capacitance extraction, with Magic's
+parallel fingers merged into one instance with m and mult (``make merged``), the LNA,
+bias and coil as schematics and the sequencer as its routed netlist. Every code and enable pin is
 driven from a kit buffer (sky130_fd_sc_hd__buf_2) on the chip's own vdd and vss, as the
 radio's register would drive them. Every bench carries the antenna and supply bondwires,
 the three downbonds and the switches' own parasitics.
@@ -34,13 +35,16 @@ Notes on the figures
 Trim codes
 ~~~~~~~~~~
 
-The trim search chose R_BAL codes 147, 213, 272 and 69 (of 511), C_BAL codes 8, 9, 17
-and 14 (of 31) and C_ANT codes 18, 15, 19 and 27 (of 31) at tt, ss_cold, ss_hot and
-ff_hot, and no trim ended out of range. The search minimises the bridge error alone, and
-several pairs of C_BAL and C_ANT codes null the bridge. At ss_hot it found its deepest
-null on the branch with more capacitance at both coil ends (C_BAL 17 and C_ANT 19,
-63.4 dB, where R_BAL 277, C_BAL 9 and C_ANT 14 gave 58.5 dB). The insertion loss there
-rose from 3.73 to 3.91 dB, 0.09 dB inside its limit.
+The trim search chose R_BAL codes 151, 219, 285 and 73 (of 511), C_BAL codes 0, 2, 0
+and 2 (of 31) and C_ANT codes 13, 10, 8 and 20 (of 31) at tt, ss_cold, ss_hot and
+ff_hot, in 23 to 25 evaluations, and no trim ended out of range. Several pairs of C_BAL
+and C_ANT codes null the bridge, because only C_ANT - k C_BAL is fixed, and the search
+takes the least C_BAL at which a code reaches 55 dB, then the deepest code within 2 LSB
+of it. In the run of commit 55419d6 the search kept the deepest null it found, which at
+ss_hot lay on the branch with more capacitance at both coil ends (C_BAL 17 and C_ANT 19,
+63.4 dB and 3.91 dB of insertion loss). With the least-loss code the insertion loss is
+3.47 to 3.60 dB over the corners, and ss_cold now sets the worst. The ten mismatch
+samples at tt took C_BAL 0 (nine samples) or 2.
 
 Extracted wiring and the pad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -70,14 +74,14 @@ The device_stress row is the project's own. The largest gate-drain, gate-source,
 drain-source or reverse junction voltage of any balance switch or LNA transistor with
 the 0 dBm TX on, active and powered down, must stay within 1.98 V, so that no RF swing
 adds to the supply across a 1.8 V device. It is met at tt, ss_cold and ss_hot. At
-ff_hot it reads 2.009 V (2.0087 V) and stays on the pending list with that figure
+ff_hot its best figure is 2.0087 V, and it stays on the pending list
 (doc/failures.rst). The supply itself is 1.98 V there, the chip's own vdd to vss peaks
 a few mV above it with the TX on, and a closed R_BAL switch, whose gate sits at vdd,
 adds the RF swing of its drain. Driving the pins from the chip's own supply moved it by
-less than 1 mV.
+less than 1 mV. At the least-loss code (R_BAL 73, C_BAL 2, C_ANT 20) it reads 2.0094 V.
 
 The stress bench also prints the largest forward junction voltage of any balance
-switch, 0.23 to 0.24 V on an open R_BAL drain, which sits at the DC level of BAL and
+switch, 0.236 to 0.238 V on an open R_BAL drain, which sits at the DC level of BAL and
 follows the TX swing below the substrate. At 0 dBm that junction passes no charge of
 note, as the datasheet explains.
 
@@ -94,15 +98,17 @@ between their drains keeps their bits from adding. Any antenna and code is then 
 by linear algebra, and the trim search runs on the composition.
 
 At tt and ff_hot the bench trims the transistors against the antenna that needs the
-highest R_BAL and the two capacitance extremes. It fails when the complex TX and ANT
-gains of the composition and of the transistors differ by more than 1 dB or 5 degrees
-at the trimmed code or 2 LSB either side of it on any array. They agreed within
-0.002 dB and 0.004 degrees. That check met only antennas whose trims end at an array end
-(12 to 22 dB), because no antenna on either circle reaches a deep null with the present
-network.
+highest R_BAL, the two capacitance extremes and the 50 ohm antenna. It fails when the
+complex TX and ANT gains of the composition and of the transistors differ by more than
+1 dB or 5 degrees at the trimmed code or 2 LSB either side of it on any array. The three
+antennas of the circles end at an array end (11.6 to 22.2 dB), and the 50 ohm antenna
+nulls to 68.5 dB at tt and 76.1 dB at ff_hot, where a small error in a gain shows most.
+The worst disagreement was 0.041 dB and 0.12 degrees at tt and 0.461 dB and 2.07 degrees
+at ff_hot, both at the 50 ohm null. The run of commit 55419d6, without the 50 ohm
+antenna, agreed within 0.002 dB and 0.004 degrees.
 
-The 50 ohm figure of the composition comes from its own trim, which found deeper nulls
-than the transistor trim bench's search path at tt and ff_hot. The two shares are
+The 50 ohm figure of the composition comes from its own trim, and at ss_cold and ff_hot
+it is a few tenths of a dB from the transistor trim's. The two shares are
 stretch rows (coverage_vswr15 at least 0.9, coverage_vswr20 at least 0.8) that gate
 nothing until the widened balance network lands, and they stand on the pending list
 with their figures. ``make datasheet`` draws the isolation that the trim reaches over
@@ -121,6 +127,16 @@ resistors, because splitting them into equal units adds a contact head to each u
 moves its value by up to 7%. Their lengths are tuned on the extraction, so each bit
 keeps its binary weight at 2.0 GHz within 0.1%.
 
+Magic extracts every finger as its own MOS. ``make merged`` writes each array's netlist
+from Magic's with the parallel fingers (the same nets, model, w and l, a finger drawn
+source first turned round) as one instance with m = N and mult = N, each junction value
+the mean over the fingers, and every capacitor kept. signoff checks it against the
+schematic and Magic's capacitance. tests/test_merge.py runs both netlists side by side
+at every code, and fails on a relative difference over 1e-3. Run alone while it was
+written, it found 1.4e-7 at most (cant). The merged
+R_BAL reads r_max 108.899 ohm where Magic's own read 108.891 ohm, because the rbal bench
+holds its port at exactly 0 V (signoff/pending).
+
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
@@ -134,8 +150,9 @@ against vss at 2 GHz (doc/failures.rst).
 
 The model bench (kelbal/bench/model.py) prints each figure under a name that says
 whether it comes from the transistors or the model. The agreement row, model_isolation,
-is the larger difference at 1.94 and 2.06 GHz: 0.26, 0.08, 0.40 and 1.16 dB at tt,
-ss_cold, ss_hot and ff_hot. The model's noise figure is within 0.25 dB of the
+is the larger difference at 1.94 and 2.06 GHz: 0.07, 0.09, 0.80 and 0.98 dB at tt,
+ss_cold, ss_hot and ff_hot (0.26, 0.08, 0.40 and 1.16 dB at the deepest-null codes of the
+run of commit 55419d6). The model's noise figure is within 0.25 dB of the
 transistors' at every corner in the third release's CI run, a figure that no row
 judges.
 
@@ -152,9 +169,10 @@ ahead of the gate. The flow's final netlist is mapped to the kit's cells with ea
 net's extracted wire capacitance (build/seqflow/wake_seq_routed.spice). The clock's
 50 ohm source, not vdd, charges the clock input and its wire, about 12 fF.
 
-The powered-down current at ff_hot is 1.183 uA on the routed netlist, with the arrays
-extracted and the code pins driven from their register buffers, against 1.169 uA on the
-synthesised netlist without a clock tree (CI run of commit 026b9be).
+The powered-down current at ff_hot is 1.182 uA on the routed netlist, with the arrays
+extracted and the code pins driven from their register buffers (1.183 uA in the run of
+commit 55419d6), against 1.169 uA on the synthesised netlist without a clock tree (CI
+run of commit 026b9be).
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -172,8 +190,11 @@ Sign-off cost
 
 CI counts the kelbal configuration's CPU time with ``/usr/bin/time`` over signoff and
 every simulation under it. The figures are timings of single runs, from the run
-folders' file times and the processes' CPU time, not timed tests. Beside the measures in
-the README, the run of commit 55419d6 on 8 cores gave the following.
+folders' file times and the processes' CPU time, not timed tests. The speed probe ran
+alone just before and just after the run (43.06 and 42.65 s), and in two earlier runs
+alone on the same machine that day it took 54.39 and 50.75 s, so the machine's own speed
+moves by a fifth. The README scales with the probe times of the run itself. Beside the
+measures in the README, the run of commit efa9851 on 8 cores gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -181,36 +202,34 @@ the README, the run of commit 55419d6 on 8 cores gave the following.
    * - Measure
      - Value
    * - Setup, build (with the sequencer's OpenROAD flow) and the Python tests
-     - about 3 min
+     - about 7 min
    * - The rbal, cbal and cant configurations
-     - 24, 9 and 7 s
+     - 24, 13 and 9 s
    * - Whole ``.ci/run`` on 8 cores
-     - about 20 min
-   * - Estimate on 2 cores: build, tests and arrays, then half the CPU sum
-     - about 4 + 45 = 49 min
+     - about 21 min
 
-The 2-core figure is an estimate from the 8-core run, not a run. The speed probe was
-not run in that run, so it has no scaled sum. The runs of commits
-63c4a2d and 4c36c91, with the same benches and figures, used 98.4 and 107.5
-CPU-minutes (97.4 and 108.1 min of run-folder time, 17 min 7 s and 19 min 35 s of wall
-time), so the same configuration varies by about a fifth from one CI run to the next.
-Unscaled, the largest of the three, 107.5 CPU-minutes, is the one to hold against the
-150-minute budget, and on 2 cores it gives about 4 + 54 = 58 min.
-
-The cut comes from running each transient only as long as its measurement needs. The
-supply bench runs its active transient only at tt and its powered-down one only at
-ff_hot, the corners whose rows judge them, and ends each after its window. The wake-up
-run ends three tone windows after ready. The stability bench runs from a kick at 5 ns
-to 65.5 ns with the trapezoidal rule at 12.5 ps. The wakeup and duplex runs remain the
-largest, because their 2 GHz tones set the step and each clock edge's supply ringing
-shortens it. The review of the third release gives its own figure for that release's
-run (doc/design_review.rst, finding 25), which was not measured again.
+Two changes gave the cut from the run of commit 55419d6, which used 90.2 CPU-minutes
+(the review's run of commit 84e3aeb, with the same benches, used 247 on the slowest
+machine met). The arrays are simulated from their
+merged-finger netlists, so each transient holds 105 array MOS in place of 402, and every
+transient factors its matrix with KLU in place of Sparse 1.3 (doc/failures.rst). A
+``signoff run`` of the configuration with the merged netlists alone, before KLU, used
+94.4 CPU-minutes on this machine. The wakeup and duplex runs remain the largest, because
+their 2 GHz tones set the step and every clock edge costs about 100 time points.
 
 Earlier runs
 ------------
 
-The runs of commits 63c4a2d (one fewer test) and 4c36c91 ended the same as the run of
-commit 55419d6, with the same figures. The run of commit 9c0e7dc ended the same with the
+The run of commit 55419d6 on 2026-12-20 ran 356 Python tests and ended as the run of
+commit efa9851, with the deepest-null trim codes (R_BAL 147, 213, 272 and 69, C_BAL 8, 9,
+17 and 14, C_ANT 18, 15, 19 and 27), isolation at the null of 60.2 to 74.8 dB,
+insertion loss of 3.59 to 3.91 dB and duplex isolation of 57.0 to 64.9 dB. Its kelbal
+configuration used 90.2 CPU-minutes (5298 s user, 114 s system), its 52 run folders
+89.2 min, and it took 16 min 32 s on 8 cores. The probe was not run with it. The runs of
+commits 63c4a2d and 4c36c91, with the same benches and figures, used 98.4 and 107.5
+CPU-minutes (97.4 and 108.1 min of run-folder time). The runs of commits 63c4a2d (one
+fewer test) and 4c36c91 ended the same as the run of commit 55419d6, with the same
+figures. The run of commit 9c0e7dc ended the same with the
 duplex figures a few tenths of a dB apart (doc/failures.rst). ``make datasheet``
 (doc/datasheet.md and doc/plots/) was run on the builds of the 63c4a2d, 4c36c91 and
 55419d6 clones after CI, and the outputs differ only in the line that names the run.
@@ -225,10 +244,15 @@ transistors, all from the model with its tables taken from the drawn arrays' ext
 Runs outside CI
 ---------------
 
-In this release, single ``signoff sim`` runs of the changed benches were made at one or
-more corners while they were designed (the figures quoted in doc/design_review.rst for
-findings 20 to 25 come from them), with scratch runs of the coverage bench's
-composition against hand-placed deep nulls.
+In this release, single ``signoff sim`` runs of the trim, model, coverage, wakeup,
+duplex, supply, stress and stability benches were made at one or more corners while the
+search and the cost were worked on (the figures quoted in doc/design_review.rst for
+findings 31 to 34 come from them), with one ``signoff run`` of the configuration on the
+tree of commit d484e35. ``make loss`` ran on commit 52be661 (doc/loss_coefficient.rst).
+Scratch copies of the wake-up and powered-down supply decks were run with gear, with
+device bypass and with KLU, to find where the transients spend their time. The fourth
+release's first part ran scratch runs of the coverage bench's composition against deep
+nulls placed in a script.
 
 Earlier releases ran the schematic trim and duplex runs, the rbal runs with BAL offset
 by plus and minus 1 mV, ``make crossings`` (doc/corners.rst) and ``make records``
@@ -245,7 +269,8 @@ Not run or not built
 * No balance_core configuration signs off the three arrays drawn together. Their
   placement in balance_core passed DRC and LVS in a scratch run only.
 * The device_stress row at ff_hot stays on signoff/pending with its best figure,
-  2.0087 V, and four recorded attempts (doc/failures.rst).
+  2.0087 V (2.0094 V at the least-loss code), and four recorded attempts
+  (doc/failures.rst).
 * The coverage shares are stretch rows, far from their goals until the widened balance
   network lands, and stand on the pending list with their figures.
 * The pending list also keeps a ``tool:`` row, because signoff gives the sequencer's

@@ -12,7 +12,7 @@ capacitor at the antenna pad (C_ANT). A differential common-gate LNA amplifies t
 receive signal into the mixer, a constant-gm reference biases it, and a small sequencer
 brings the front end out of power-down.
 
-Every figure below comes from the `.ci/run` of commit 55419d6 on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
+Every figure below comes from the `.ci/run` of commit efa9851 on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
 
 ## Block diagram
 
@@ -74,27 +74,27 @@ its reason.
 
 | Parameter | Limit | Typical | Worst | Unit | Worst at | Simulated | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Isolation at 2.0 GHz, code trimmed at the corner | at least 40 | 60.24 | 60.24 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Isolation at 2.0 GHz, 10 mismatch samples | at least 40 | 64.81 | 59.01 | dB | tt sample 10 | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Worst isolation, 1.94 to 2.06 GHz | at least 30 | 50.09 | 50.09 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Worst isolation, 1.94 to 2.06 GHz, 10 mismatch samples | at least 30 | 49.92 | 48.78 | dB | tt sample 4 | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Duplex isolation at tt, woken by the sequencer | at least 40 | 56.99 | 56.99 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
-| Duplex isolation at every corner, woken by the sequencer | at least 40 | 56.99 | 56.99 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
-| TX to ANT insertion loss | at most 4 | 3.597 | 3.907 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Noise figure, ANT to LNA output, at 2.0 GHz | at most 9 | 5.87 | 6.752 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Isolation at 2.0 GHz, code trimmed at the corner | at least 40 | 68.49 | 61.28 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Isolation at 2.0 GHz, 10 mismatch samples | at least 40 | 70.92 | 64.84 | dB | tt sample 9 | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Worst isolation, 1.94 to 2.06 GHz | at least 30 | 50.07 | 50.07 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Worst isolation, 1.94 to 2.06 GHz, 10 mismatch samples | at least 30 | 50.62 | 50.03 | dB | tt sample 9 | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Duplex isolation at tt, woken by the sequencer | at least 40 | 58.79 | 58.79 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
+| Duplex isolation at every corner, woken by the sequencer | at least 40 | 58.79 | 54.96 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
+| TX to ANT insertion loss | at most 4 | 3.47 | 3.601 | dB | ss_cold | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Noise figure, ANT to LNA output, at 2.0 GHz | at most 9 | 5.871 | 6.741 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
 | Supply current, active | at most 12 | 8.411 | 8.411 | mA | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
-| Supply current, powered down | at most 5 | n/a | 1.183 | uA | ff_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
+| Supply current, powered down | at most 5 | n/a | 1.182 | uA | ff_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
 | Wake-up time, pd falling to 1% settling | at most 1000 | 609.9 | 612.3 | ns | ss_cold | extracted arrays, schematic LNA, bias and coil, routed sequencer | wakeup | met |
 | Bias reference after the supply ramps | at least 20 | 51.52 | 35.24 | uA | ss_cold | schematic bias | startup | met |
 | Bias loop return ratio | at most -3 | -5.615 | -5.467 | dB | ff_hot | schematic bias | loops | met |
-| LNA ring 50 to 60 ns after a kick | at most -40 | -133.2 | -125 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | stability | met |
-| Largest device voltage with 0 dBm TX | at most 1.98 | 1.826 | 2.009 | V | ff_hot | extracted arrays, schematic LNA, bias and coil | stress | open, see below |
+| LNA ring 50 to 60 ns after a kick | at most -40 | -133.3 | -125.2 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | stability | met |
+| Largest device voltage with 0 dBm TX | at most 1.98 | 1.827 | 2.009 | V | ff_hot | extracted arrays, schematic LNA, bias and coil | stress | open, see below |
 | R_BAL, lowest | at most 60 | 58.35 | 58.35 | ohm | tt | extracted R_BAL | rbal | met |
 | R_BAL, highest | at least 100 | 108.9 | 108.9 | ohm | tt | extracted R_BAL | rbal | met |
-| R_BAL, largest step from 60 to 100 ohm | at most 0.25 | 0.1747 | 0.1747 | ohm | tt | extracted R_BAL | rbal | met |
+| R_BAL, largest step from 60 to 100 ohm | at most 0.25 | 0.162 | 0.162 | ohm | tt | extracted R_BAL | rbal | met |
 | C_ANT at code 0 | at most 0.2 | 0.1755 | 0.1755 | pF | tt | extracted C_ANT | cant | met |
 | C_ANT at code 31 | at least 0.6 | 0.6735 | 0.6735 | pF | tt | extracted C_ANT | cant | met |
-| Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz | at most 2 | 0.261 | 1.163 | dB | ff_hot | model beside extracted arrays, schematic LNA, bias and coil | model | met |
+| Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz | at most 2 | 0.066 | 0.983 | dB | ff_hot | model beside extracted arrays, schematic LNA, bias and coil | model | met |
 | Share of VSWR 1.5 antennas nulled to 40 dB | at least 0.9 | 0.3125 | 0.125 |  | ff_hot | composed from extracted arrays, schematic LNA, bias and coil | coverage | stretch goal, not met yet |
 | Share of VSWR 2.0 antennas nulled to 40 dB | at least 0.8 | 0 | 0 |  | tt | composed from extracted arrays, schematic LNA, bias and coil | coverage | stretch goal, not met yet |
 | Sequencer bench failures | at most 0 | 0 | 0 |  | one run | RTL and synthesised gates | seqbench | met |
@@ -106,6 +106,38 @@ its reason.
 The device-stress row is the project's own and is open at ff_hot: with the supply at
 1.98 V, the chip's own supply peaks a few mV above it while the TX is on, and a closed
 R_BAL switch adds the RF swing of its drain. The other corners are met.
+
+## Insertion loss budget
+
+TX insertion loss (tx_loss) is the TX power available from the 50 ohm source over the
+power delivered into the 50 ohm antenna at 2.0 GHz. Capacitance on the coil ends raises
+it, because each capacitance at BAL must be matched by 1.5 times as much at ANT to keep
+the balance. On the transistors each 0.1 pF more at BAL, with the matching capacitance
+at ANT, costs 0.21 to 0.28 dB. A lumped bridge prices it at about a third of that.
+
+The coefficient was measured in two ways at each corner. A fixed MIM was added at BAL
+(the kit's sky130_fd_pr__cap_mim_m3_1, sized for 25 and 50 fF, bottom plate on vss) and
+the code searched again, and C_BAL was stepped by 5 LSB and C_ANT by about 3 LSB twice
+from the trimmed code, with R_BAL searched again at each point. The budget is the new
+fixed capacitance at BAL (with about 1.5 times as much at ANT) that takes each corner's
+trimmed tx_loss to 3.85 dB at the larger of its two coefficients:
+
+| Corner | Trimmed tx_loss (dB) | Fixed MIM (dB per 0.1 pF) | Fine bits (dB per 0.1 pF) | Budget at BAL (fF) |
+|---|---|---|---|---|
+| tt | 3.470 | 0.237 | 0.275 | 137 |
+| ss_cold | 3.601 | 0.248 | 0.234 | 100 |
+| ss_hot | 3.536 | 0.260 | 0.260 | 120 |
+| ff_hot | 3.456 | 0.210 | 0.236 | 166 |
+
+ss_cold sets the budget, so the new fixed capacitance at BAL must stay at or under
+100 fF, measured at 2.0 GHz at the corner, with both coarse banks at their lowest codes.
+That total covers the off capacitance of R_BAL's new bits and the off residue of the
+C_BAL range bank together. A MIM that adds 96 fF at ss_cold and ss_hot, with the code
+searched again, gave 3.819 and 3.800 dB. The figures come from `make loss` runs of
+commit 52be661 at the four corners, one `signoff sim` run of the trim bench's front end
+per point without mismatch samples, with the arrays from their capacitance extraction
+and the LNA, bias and coil as schematics. Every point is listed in "Loss coefficient at
+BAL" beside this datasheet.
 
 ## Junctions under the TX tone
 
@@ -121,10 +153,10 @@ powered down, beside the largest device voltage:
 
 | Corner | Largest device voltage (V) | Largest forward junction voltage (V) |
 |---|---|---|
-| tt | 1.826 | 0.236 |
-| ss_cold | 1.647 | 0.235 |
-| ss_hot | 1.653 | 0.231 |
-| ff_hot | 2.009 | 0.236 |
+| tt | 1.827 | 0.238 |
+| ss_cold | 1.646 | 0.237 |
+| ss_hot | 1.656 | 0.236 |
+| ff_hot | 2.009 | 0.238 |
 
 ## Typical curves
 
@@ -146,20 +178,31 @@ bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 2.0 GHz, which is close to linear in the R_BAL conductance and the two capacitances:
 
 1. Measure the antenna gain once at a start code (R_BAL 256, C_BAL 8, C_ANT 16).
-2. Probe each array a few codes away, and take Newton steps on the signed error.
-3. Finish with a search of two codes on each array around the best code.
+2. Probe each array a few codes away, and take Newton steps on the signed error, aimed
+   at the lowest C_BAL code that keeps C_ANT at least 2 LSB inside its range.
+3. Try the lattice codes predicted to reach 55 dB, least C_BAL first.
+4. Take the least C_BAL at which a tried code reaches 55 dB, and search R_BAL and C_ANT
+   within 2 LSB and C_BAL up to 2 LSB above it. The deepest code found there is the
+   result.
 
-It stops after at most 80 evaluations and always returns its best code. Where that code
+Only C_ANT - k C_BAL is set by the antenna, so several codes null the bridge, and each
+step of C_BAL up with k times as much at C_ANT puts more capacitance on both coil ends
+and costs insertion loss. The search therefore keeps the least capacitance at BAL that
+still gives 55 dB, the stretch isolation plus 10 dB for drift until the next trim. Where
+no code reaches 55 dB, a search of two codes on each array around the best code
+finishes, and the deepest code is returned.
+
+It stops after at most 80 evaluations and always returns a code. Where that code
 sits at the end of an array and the null lies beyond that end, the search also says so,
 and you judge the code by its own isolation, because a code that gives 43 dB is still
 usable. The codes that it chose on the extraction are these:
 
 | Corner | R_BAL / C_BAL / C_ANT code | Search evaluations | Isolation at 2.0 GHz (dB) |
 |---|---|---|---|
-| tt | 147 / 8 / 18 | 32 | 60.2 |
-| ss_cold | 213 / 9 / 15 | 33 | 74.3 |
-| ss_hot | 272 / 17 / 19 | 34 | 63.4 |
-| ff_hot | 69 / 14 / 27 | 35 | 74.8 |
+| tt | 151 / 0 / 13 | 25 | 68.5 |
+| ss_cold | 219 / 2 / 10 | 24 | 71.7 |
+| ss_hot | 285 / 0 / 8 | 23 | 61.3 |
+| ff_hot | 73 / 2 / 20 | 25 | 76.1 |
 
 ## Antenna pad
 
@@ -179,14 +222,15 @@ coverage bench composes the small-signal front end at 2.0 GHz from one AC run of
 front end with ports in place of the arrays and the extracted arrays' admittances with
 each bit open and closed, then trims it against 16 antennas on each of the VSWR 1.5 and
 2.0 circles (at the board end of the 1 nH bondwire). It checks the composition against
-transistor trims at tt and ff_hot. The share of each circle that reaches 40 dB and its
+transistor trims at tt and ff_hot, at three antennas at the ends of the arrays and at the
+50 ohm antenna's deep null, within 1 dB and 5 degrees. The share of each circle that reaches 40 dB and its
 worst isolation are these:
 
 | Corner | VSWR 1.5, share at 40 dB | VSWR 1.5, worst (dB) | VSWR 2.0, share at 40 dB | VSWR 2.0, worst (dB) |
 |---|---|---|---|---|
-| tt | 0.312 | 22.6 | 0.000 | 13.6 |
-| ss_cold | 0.500 | 28.6 | 0.000 | 15.6 |
-| ss_hot | 0.562 | 27.6 | 0.000 | 17.3 |
+| tt | 0.312 | 22.7 | 0.000 | 13.6 |
+| ss_cold | 0.500 | 27.7 | 0.000 | 15.8 |
+| ss_hot | 0.500 | 27.6 | 0.000 | 17.4 |
 | ff_hot | 0.125 | 18.5 | 0.000 | 11.6 |
 
 The map shows the isolation that the trim reaches over the Smith chart out to VSWR 3,
@@ -234,10 +278,10 @@ sweeps. Outside 1.94 to 2.06 GHz it extrapolates its tables.
 
 | Corner | Transistors at 1.94 / 2.06 GHz (dB) | Model at 1.94 / 2.06 GHz (dB) | Error (dB) | NF, transistors / model (dB) |
 |---|---|---|---|---|
-| tt | 51.0 / 50.1 | 50.7 / 49.8 | 0.26 | 5.87 / 5.72 |
-| ss_cold | 50.3 / 51.2 | 50.2 / 51.3 | 0.08 | 5.16 / 5.12 |
-| ss_hot | 51.1 / 50.4 | 51.5 / 50.5 | 0.40 | 6.75 / 6.76 |
-| ff_hot | 51.3 / 50.4 | 50.9 / 49.3 | 1.16 | 6.66 / 6.45 |
+| tt | 52.5 / 50.1 | 52.5 / 50.1 | 0.07 | 5.87 / 5.68 |
+| ss_cold | 51.2 / 50.8 | 51.1 / 50.8 | 0.09 | 5.17 / 5.08 |
+| ss_hot | 51.9 / 50.4 | 51.4 / 49.6 | 0.80 | 6.74 / 6.62 |
+| ff_hot | 50.9 / 51.4 | 50.8 / 50.4 | 0.98 | 6.66 / 6.41 |
 
 ## Drawn core
 
