@@ -248,7 +248,8 @@ In this release, single ``signoff sim`` runs of the trim, model, coverage, wakeu
 duplex, supply, stress and stability benches were made at one or more corners while the
 search and the cost were worked on (the figures quoted in doc/design_review.rst for
 findings 31 to 34 come from them), with one ``signoff run`` of the configuration on the
-tree of commit d484e35. ``make loss`` ran on commit 52be661 (doc/loss_coefficient.rst).
+tree of commit d484e35. ``make loss`` ran on commits 52be661 and 741f11b, before and after the arrays' fingers
+were merged, with the same losses and coefficients (doc/loss_coefficient.rst).
 Scratch copies of the wake-up and powered-down supply decks were run with gear, with
 device bypass and with KLU, to find where the transients spend their time. The fourth
 release's first part ran scratch runs of the coverage bench's composition against deep

@@ -186,7 +186,7 @@ The `.ci/run` of commit efa9851 ran the build, the 386 Python tests and every
 configuration with its planted faults. It ended SIGNOFF PASS for rbal, cbal and cant and
 SIGNOFF OPEN for kelbal (25 of 26 spec items, faults 3 of 3). The LNA, bias, coil and
 sequencer are not drawn, and no configuration signs off balance_core. `make loss` ran
-outside CI on commit 52be661. `make crossings`, `make records` and the schematic runs
+outside CI on commit 741f11b. `make crossings`, `make records` and the schematic runs
 were not run again, so they lack the register buffers and the single pad shunt.
 [doc/runs.rst](doc/runs.rst) gives the full account.
 

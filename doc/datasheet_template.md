@@ -104,7 +104,8 @@ ss_cold sets the budget, so the new fixed capacitance at BAL must stay at or und
 That total covers the off capacitance of R_BAL's new bits and the off residue of the
 C_BAL range bank together. A MIM that adds 96 fF at ss_cold and ss_hot, with the code
 searched again, gave 3.819 and 3.800 dB. The figures come from `make loss` runs of
-commit 52be661 at the four corners, one `signoff sim` run of the trim bench's front end
+commit 741f11b at the four corners (and of commit 52be661, before the arrays' fingers
+were merged, with the same losses), one `signoff sim` run of the trim bench's front end
 per point without mismatch samples, with the arrays from their capacitance extraction
 and the LNA, bias and coil as schematics. Every point is listed in "Loss coefficient at
 BAL" beside this datasheet.
