@@ -474,7 +474,7 @@ the CI run.
        every array within a relative 1e-3, and within 1.4e-7 in the runs made while it
        was written); signoff runs of rbal, cbal and cant (the same figures but r_max,
        108.899 against 108.891 ohm, finding on signoff/pending); stability bench at tt
-       (the same code and figures with 62 s of CPU in place of 197 s)
+       (the same code and figures); README, Benchmark
    * - 38
      - The CPU budget was met on a fast machine only: a clean-clone CI run of commit
        84e3aeb on a 2.0 GHz machine took 247 CPU-minutes for the kelbal configuration,

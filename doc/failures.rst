@@ -500,30 +500,49 @@ Sign-off at its CPU budget on a slower machine
 Symptom
    A clean-clone CI run of commit 84e3aeb on a 2.0 GHz machine took 247 CPU-minutes
    for signoff/kelbal.toml, where the speed probe takes 82 s (design review, finding 38).
-   With the arrays simulated from their merged-finger netlists, a ``signoff run`` of
-   the configuration on this project's machine (tree of commit d484e35) still used
-   94.4 CPU-minutes. The probe took 50.8 and 54.4 s there in two runs alone, so the
-   scaled sum was 142 to 153 minutes against 150. The wakeup, duplex and supply runs
-   took 36.1, 26.5 and 17.8 of the 94.1 minutes of run-folder time.
+   With the arrays simulated from their merged-finger netlists alone, a ``signoff run``
+   of the configuration in the working tree of commit d484e35 still came close to the
+   150-minute budget once scaled by the probe. That run was not on a clean clone, so
+   its times are not given.
 
 Cause
    ngspice on these machines factors the matrix with Sparse 1.3 unless told otherwise.
    The transients hold about 4250 equations, and ``rusage`` on the first 396 ns of the
-   wake-up run at tt gave 36.8 s of its 137 s in factoring and 8.9 s in solving. Every
-   clock edge also costs about 100 time points with steps down to a fraction of a
+   wake-up run at tt put about a third of the analysis time into factoring and solving.
+   Every clock edge also costs about 100 time points with steps down to a fraction of a
    picosecond, and a quarter of the time points are rejected, so the step count could
-   not come down without loosening the step control, which was not done. Integrating
-   with gear in place of the trapezoidal rule saved 5% on the powered-down supply run
-   and took longer than the trapezoidal rule over the whole wake-up run. Bypassing
-   unchanged devices added time points.
+   not come down without loosening the step control, which was not done. In scratch
+   runs, integrating with gear in place of the trapezoidal rule took longer over the
+   whole wake-up run, and bypassing unchanged devices added time points, so neither was
+   kept.
 
 Fix
    Every transient deck (wakeup, duplex, supply, stress and stability) sets
-   ``.option klu``, so KLU factors the matrix. The first 396 ns of the wake-up run then
-   took 84 s instead of 139 s. In ``signoff sim`` runs the wake-up run at tt took 5.7
-   CPU-minutes against 9.2 minutes of run-folder time before, the duplex run at tt 4.2
-   against 6.5 and the supply run at ff_hot 7.4 against 10.9. Every figure was unchanged except the
-   duplex isolation at tt, 58.793 against 58.886 dB, which follows the step sequence
-   as the entry above says. .noise keeps Sparse 1.3, because KLU breaks it. In the
-   clean-clone CI run of commit efa9851 the configuration used 71.7 CPU-minutes, and
-   with the probe at 42.65 s alone after the run the scaled sum is 137.9 minutes.
+   ``.option klu``, so KLU factors the matrix. In ``signoff sim`` runs at one corner
+   each, every figure of those benches was unchanged except the duplex isolation at tt,
+   58.793 against 58.886 dB, which follows the step sequence as the entry above says.
+   .noise keeps Sparse 1.3, because KLU breaks it. The clean-clone CI run of commit
+   efa9851 used 71.7 CPU-minutes for the configuration, 137.9 minutes scaled by the
+   probe's 42.65 s alone after the run (README, Benchmark).
+
+Least-loss search, first cut
+----------------------------
+
+Symptom
+   The first cut of the least-loss search failed two of the search's own tests. With
+   the R_BAL null 19 LSB above the array's top, it returned C_BAL 31 and flagged C_BAL
+   as out of range beside R_BAL. With a budget of 20 evaluations it crashed before its
+   first evaluation.
+
+Cause
+   Where no solution lies inside the arrays, the Newton step took the one nearest to the
+   ranges, and the C_ANT coupling into the real part made each higher C_ANT a hair
+   nearer, so the step climbed to the top of C_BAL, where a code that is not deep flags
+   its end arrays. The 20 evaluations kept back for the refinement were the whole
+   budget.
+
+Fix
+   Solutions equally far outside to the LSB are taken at the lowest C_BAL, and the
+   refinement keeps back at most a quarter of the budget. A search that reaches no
+   55 dB code has no refinement, so its coordinate search gets the whole budget.
+   tests/test_trim.py (the beyond-the-top and budget tests).

@@ -212,9 +212,7 @@ Two changes gave the cut from the run of commit 55419d6, which used 90.2 CPU-min
 (the review's run of commit 84e3aeb, with the same benches, used 247 on the slowest
 machine met). The arrays are simulated from their
 merged-finger netlists, so each transient holds 105 array MOS in place of 402, and every
-transient factors its matrix with KLU in place of Sparse 1.3 (doc/failures.rst). A
-``signoff run`` of the configuration with the merged netlists alone, before KLU, used
-94.4 CPU-minutes on this machine. The wakeup and duplex runs remain the largest, because
+transient factors its matrix with KLU in place of Sparse 1.3 (doc/failures.rst). The wakeup and duplex runs remain the largest, because
 their 2 GHz tones set the step and every clock edge costs about 100 time points.
 
 Earlier runs
