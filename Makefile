@@ -70,12 +70,11 @@ MERGED := $(addprefix $(MERGED_DIR)/,$(addsuffix .spice,$(ARRAYS)))
 merged: $(MERGED)
 
 # Extract with merged set empty, because the configuration names the merged netlist, and signoff would
-# otherwise read that file in place of Magic's. The second extraction matches the merged netlists
-# against the schematics and Magic's capacitance.
+# otherwise read that file in place of Magic's. signoff run matches the merged netlists against the
+# schematics and Magic's capacitance.
 $(MERGED) &: $(LAYOUT_GDS) $(addprefix spice/,$(addsuffix .spice,$(ARRAYS))) signoff/kelbal.toml kelbal/merge.py
 	signoff extract -D merged= --to $(MERGED_DIR)/magic signoff/kelbal.toml $(ARRAYS)
 	for cell in $(ARRAYS); do python3 -m kelbal.merge $(MERGED_DIR)/magic/$$cell.spice $(MERGED_DIR)/$$cell.spice || exit 1; done
-	signoff extract --to $(MERGED_DIR)/checked signoff/kelbal.toml $(ARRAYS) || { rm -f $(MERGED); exit 1; }
 
 # Python tests
 test: all

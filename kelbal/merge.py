@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from kelbal.netlist import SUFFIXES
+
 # Kit MOS models, with or without the special_ prefix
 MOS_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$")
 
@@ -15,7 +17,6 @@ DIRECTIVES = (".subckt", ".ends")
 JUNCTION = ("ad", "as", "pd", "ps")
 DRAIN_SOURCE_PAIRS = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class MergeError(ValueError):

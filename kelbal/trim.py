@@ -207,8 +207,9 @@ def search(evaluate, start=Code(256, 8, 16), max_evaluations=MAX_EVALUATIONS, ne
             if abs(count(candidate)) <= reach:
                 break
 
-        # Deepest null where none reached
+        # Deepest null where none reached, which needs no refinement, so with the whole budget
         if not _reached(count, reach):
+            count.budget = max_evaluations
             code, base = count.best()
             for _, candidate in points[:CANDIDATES]:
                 count(candidate)
@@ -280,17 +281,7 @@ def _refine(count, centre, slopes):
     # Polish inside the neighbourhood
     code, value = min(((point, error) for point, error in count.cache.items() if _near(point, centre)),
                       key=lambda item: abs(item[1]))
-    improved = True
-    while improved:
-        improved = False
-        for array in ARRAYS:
-            for step in (-1, 1):
-                probe = code.moved(array, step)
-                if probe == code or not _near(probe, centre):
-                    continue
-                error = count(probe)
-                if abs(error) < abs(value):
-                    code, value, improved = probe, error, True
+    _coordinate(count, code, value, steps=(-1, 1), allowed=lambda probe: _near(probe, centre))
 
 
 def _local_slopes(cache, code, fallback):
@@ -357,15 +348,15 @@ def _lattice(code, base, slopes):
     return points
 
 
-def _coordinate(count, code, base):
-    """Step each array by up to 2 LSB while the error falls."""
+def _coordinate(count, code, base, steps=(-2, -1, 1, 2), allowed=None):
+    """Step each array by the given steps while the error falls, to allowed codes only."""
     improved = True
     while improved:
         improved = False
         for array in ARRAYS:
-            for step in (-2, -1, 1, 2):
+            for step in steps:
                 probe = code.moved(array, step)
-                if probe == code:
+                if probe == code or (allowed is not None and not allowed(probe)):
                     continue
                 value = count(probe)
                 if abs(value) < abs(base):

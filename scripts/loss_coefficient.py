@@ -18,7 +18,7 @@ from kelbal.bench import frontend  # noqa: E402
 from kelbal.bench.coverage import array_tables  # noqa: E402
 from kelbal.bench.trim import START, insertion_loss_db, isolation_db, trim  # noqa: E402
 from kelbal.ngspice import SimulationError  # noqa: E402
-from kelbal.trim import Code, SearchError  # noqa: E402
+from kelbal.trim import SIZES, Code, SearchError  # noqa: E402
 
 FOLDER = ROOT / "build" / "loss"
 PAGE = ROOT / "doc" / "loss_coefficient.rst"
@@ -57,18 +57,6 @@ def pads_with_mim(folder, side):
     return path
 
 
-def use_levels(levels):
-    """Point the front end's decks at other upper levels."""
-    # FrontEnd builds its deck through the module's deck(), so the scratch level is
-    # swapped in there and the trim bench itself stays as it is
-    original = frontend.deck
-
-    def deck(header, netlist, code, vdd, body, title="kelbal front end", levels=levels):
-        return original(header, netlist, code, vdd, body, title, levels)
-
-    frontend.deck = deck
-
-
 def measure_point(front_end, code):
     front_end.set_code(code)
     ant_gain, _ = front_end.ac("vant", [frontend.FREQUENCY])
@@ -89,17 +77,17 @@ def retouch(front_end, code, ant_gain, log):
         return errors[candidate]
 
     for ca in (code.ca - 1, code.ca, code.ca + 1):
-        if not 0 <= ca <= 31:
+        if not 0 <= ca < SIZES["ca"]:
             continue
         probe = code.rb - RETOUCH_PROBE if code.rb >= RETOUCH_PROBE else code.rb + RETOUCH_PROBE
         slope = (error(code.rb, ca) - error(probe, ca)) / (code.rb - probe)
         rb = code.rb - (error(code.rb, ca) * slope.conjugate()).real / abs(slope) ** 2
-        rb = int(round(min(max(rb, 0), 511)))
+        rb = int(round(min(max(rb, 0), SIZES["rb"] - 1)))
         improved = True
         while improved:
             improved = False
             for step in (-1, 1):
-                if 0 <= rb + step <= 511 and abs(error(rb + step, ca)) < abs(error(rb, ca)):
+                if 0 <= rb + step < SIZES["rb"] and abs(error(rb + step, ca)) < abs(error(rb, ca)):
                     rb, improved = rb + step, True
     return min(errors, key=lambda candidate: abs(errors[candidate]))
 
@@ -134,13 +122,13 @@ def bench(mim, line):
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "mim_nominal_ff": mim, "source": source_commit()}
     try:
         # Add the MIM at BAL through a scratch pads level
+        levels = frontend.UPPER_LEVELS
         if side:
             scratch = pads_with_mim(folder, side)
-            use_levels([str(scratch) if path == "spice/kelbal_pads.spice" else path
-                                  for path in frontend.UPPER_LEVELS])
+            levels = [str(scratch) if path == "spice/kelbal_pads.spice" else path for path in levels]
 
         # Trim as the trim bench does
-        front_end = frontend.FrontEnd(header, netlist, folder, vdd, START)
+        front_end = frontend.FrontEnd(header, netlist, folder, vdd, START, levels)
         result = trim(front_end)
         log(f"code {result.code} after {result.evaluations} evaluations")
         record["trim"] = {**measure_point(front_end, result.code), "evaluations": result.evaluations,
@@ -392,8 +380,11 @@ def main():
 
         with ThreadPoolExecutor(max_workers=options.workers) as pool:
             statuses = list(pool.map(job, jobs))
-        if any(statuses):
+        failed = any(statuses)
+        if failed:
             print("loss: some runs failed; their logs are in build/loss/runs")
+    else:
+        failed = False
 
     # Coefficients and budget
     results = {}
@@ -413,6 +404,11 @@ def main():
     sources = sorted({load(corner, mim)["source"] for corner in results for mim in MIM_SIDE_UM})
     page(results, allowed, " and ".join(sources))
     print(f"loss: page written to {PAGE.relative_to(ROOT)}")
+
+    # A page with a corner left out is written, and the run still fails
+    if failed or len(results) < len(corners):
+        print("loss: not every run gave its points")
+        return 1
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import ROOT, FrontEnd, deck, environment, log, print_code
+from kelbal.bench.frontend import ROOT, TRANSIENT_SOLVER, FrontEnd, deck, environment, log, print_code
 from kelbal.bench.trim import START, trim
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import SearchError
@@ -66,8 +66,7 @@ def transient_body(vdd):
         f"Vgrid grid 0 pwl(\n+ {grid(TONES_START, stop)})",
         "Rgrid grid 0 1k",
         ".option method=gear",
-        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
-        ".option klu",
+        TRANSIENT_SOLVER,
         ".control",
         "save outp outn ready xdut.xlna.tail",
         f"tran {COARSE:.1e} {stop:.4e}",

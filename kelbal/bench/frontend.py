@@ -19,6 +19,9 @@ BAND = np.arange(1.94e9, 2.06e9 + 1e6, 5e6)
 CODE_PINS = [f"{array}{bit}" for array in ARRAYS for bit in range(int(math.log2(SIZES[array])))]
 UPPER_LEVELS = ["spice/hybrid_coil.spice", "spice/balance_core.spice", "spice/kelbal_pads.spice", "spice/kelbal.spice"]
 
+# KLU factors the transients' 4000 equations in a third of Sparse's time; .noise needs Sparse
+TRANSIENT_SOLVER = ".option klu"
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -78,7 +81,7 @@ def deck(header, netlist, code, vdd, body, title="kelbal front end", levels=UPPE
 class FrontEnd:
     """The front end held in libngspice for a code search and its AC and noise runs."""
 
-    def __init__(self, header, netlist, folder, vdd, start):
+    def __init__(self, header, netlist, folder, vdd, start, levels=UPPER_LEVELS):
         self.vdd = vdd
         self.code = start
         body = [
@@ -91,7 +94,7 @@ class FrontEnd:
             ".option sparse",
         ]
         self.spice = Shared(folder)
-        self.spice.load(deck(header, netlist, start, vdd, body))
+        self.spice.load(deck(header, netlist, start, vdd, body, levels=levels))
         self.drive = None
 
     def set_code(self, code):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kelbal.bench.frontend import FrontEnd, cpu_seconds, deck, enable_sources, environment, log, print_code
+from kelbal.bench.frontend import (TRANSIENT_SOLVER, FrontEnd, cpu_seconds, deck, enable_sources, environment, log,
+                                   print_code)
 from kelbal.bench.trim import START, trim
 from kelbal.measure import _record, read_table
 from kelbal.ngspice import SimulationError, run_batch
@@ -118,8 +119,7 @@ def kick_body(vdd, step=STEP, stop=STOP):
         f"Ikick xdut.bal ant pulse(0 {KICK_CURRENT:g} {KICK:.4e} {KICK_EDGE:.4e} {KICK_EDGE:.4e} "
         f"{KICK_WIDTH:.4e} 1)",
         f".option method={METHOD}",
-        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
-        ".option klu",
+        TRANSIENT_SOLVER,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

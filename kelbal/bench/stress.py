@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import (FREQUENCY, ROOT, UPPER_LEVELS, FrontEnd, cpu_seconds, deck, enable_sources,
-                                   environment, instance, log, print_code)
+from kelbal.bench.frontend import (FREQUENCY, ROOT, TRANSIENT_SOLVER, UPPER_LEVELS, FrontEnd, cpu_seconds, deck,
+                                   enable_sources, environment, instance, log, print_code)
 from kelbal.bench.trim import START, trim
 from kelbal.netlist import NetlistError, Subcircuit, tokens, read_subcircuits
 from kelbal.ngspice import SimulationError, run_batch
@@ -245,8 +245,7 @@ def transient_body(vdd, enabled, nets):
         "* Enables through their register buffers",
         *enable_sources(level),
         ".option method=gear",
-        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
-        ".option klu",
+        TRANSIENT_SOLVER,
         ".control",
     ]
     lines += [f"save {' '.join(saved[first:first + 8])}" for first in range(0, len(saved), 8)]

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal.bench.duplex import SEQUENCER
-from kelbal.bench.frontend import ROOT, deck, environment, log
+from kelbal.bench.frontend import ROOT, TRANSIENT_SOLVER, deck, environment, log
 from kelbal.measure import average_current, crossing, read_table, ring_amplitude
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import Code
@@ -177,8 +177,7 @@ def body(vdd, mode):
             "Rgrid grid 0 1k",
         ]
     lines += [
-        "* KLU factors the transient's 4000 equations in a third of Sparse's time",
-        ".option klu",
+        TRANSIENT_SOLVER,
         f".save {COLUMNS}",
         ".control",
         f"tran {STEP:.3e} {stop:.6e}",
