@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README and the datasheet come from the ``.ci/run`` of commit efa9851
+The figures of the README and the datasheet come from the ``.ci/run`` of commit 63f908e
 on a clean clone on 2026-12-21, except where a section names another run.
 
 The run behind the figures
@@ -189,24 +189,34 @@ Sign-off cost
 -------------
 
 CI counts the kelbal configuration's CPU time with ``/usr/bin/time`` over signoff and
-every simulation under it. The figures are timings of single runs, from the run
-folders' file times and the processes' CPU time, not timed tests. The speed probe ran
-alone just before and just after the run (43.06 and 42.65 s), and in two earlier runs
-alone on the same machine that day it took 54.39 and 50.75 s, so the machine's own speed
-moves by a fifth. The README scales with the probe times of the run itself. Beside the
-measures in the README, the run of commit efa9851 on 8 cores gave the following.
+every simulation under it, and the whole ``.ci/run`` was timed the same way. The figures
+are timings of single runs, from the run folders' file times and the processes' CPU
+time, not timed tests. The speed probe ran alone just before and just after the run
+(42.63 and 42.14 s). Alone on the same machine that day it also took 54.39, 50.75,
+43.06 and 42.65 s, so the machine's own speed moved by a fifth, and the README scales
+with the probe times of the run itself. Beside the measures in the README, the run of
+commit 63f908e on 8 cores gave the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Measure
      - Value
-   * - Setup, build (with the sequencer's OpenROAD flow) and the Python tests
-     - about 7 min
-   * - The rbal, cbal and cant configurations
-     - 24, 13 and 9 s
    * - Whole ``.ci/run`` on 8 cores
-     - about 21 min
+     - 1054 s
+   * - The rbal, cbal and cant configurations
+     - 23, 10 and 9 s of wall time
+   * - The kelbal configuration
+     - 752 s of wall time
+   * - Setup, build (with the sequencer's OpenROAD flow), the Python tests and the cost
+       report, the rest of the run
+     - about 260 s
+
+The run of commit efa9851 before it, whose code differs in shared helpers, in the build's
+second extraction of the merged netlists (dropped since, because signoff run checks them)
+and in the search's budget where no code reaches 55 dB, gave the same
+figures with 71.7 CPU-minutes (4224 s user, 81 s system), 71.4 min of run-folder time
+and 13 min 26 s of wall time for the configuration, with the probe at 43.06 and 42.65 s.
 
 Two changes gave the cut from the run of commit 55419d6, which used 90.2 CPU-minutes
 (the review's run of commit 84e3aeb, with the same benches, used 247 on the slowest
@@ -219,7 +229,7 @@ Earlier runs
 ------------
 
 The run of commit 55419d6 on 2026-12-20 ran 356 Python tests and ended as the run of
-commit efa9851, with the deepest-null trim codes (R_BAL 147, 213, 272 and 69, C_BAL 8, 9,
+commit 63f908e, with the deepest-null trim codes (R_BAL 147, 213, 272 and 69, C_BAL 8, 9,
 17 and 14, C_ANT 18, 15, 19 and 27), isolation at the null of 60.2 to 74.8 dB,
 insertion loss of 3.59 to 3.91 dB and duplex isolation of 57.0 to 64.9 dB. Its kelbal
 configuration used 90.2 CPU-minutes (5298 s user, 114 s system), its 52 run folders

@@ -22,7 +22,7 @@ it, and a sequencer wakes the front end from power-down.
 
 ## Results
 
-The figures come from the `.ci/run` of commit efa9851 on a clean clone on 2026-12-21,
+The figures come from the `.ci/run` of commit 63f908e on a clean clone on 2026-12-21,
 with the arrays simulated from their extracted layout (merged-finger netlists), the LNA,
 bias and coil as schematics and the sequencer as its routed netlist. "Worst" covers the
 row's corners and, for mismatch rows, ten seeded samples at tt.
@@ -110,7 +110,7 @@ last redraws doc/datasheet.md and its plots from the last kelbal sign-off and ne
 
 `make layout` draws balance_core with the gdstk script layout/balance_core.py. The
 figures come from signoff's lvs and pex checks on the extracted layout in the CI run of
-commit efa9851, where every array passed KLayout and Magic DRC and matched its schematic.
+commit 63f908e, where every array passed KLayout and Magic DRC and matched its schematic.
 
 ![Drawn balance core](doc/balance_core.png)
 
@@ -132,7 +132,7 @@ bias, with their noise) are Verilog-A modules that `make model` compiles with Op
 Each fits admittance tables at 1.94, 2.00 and 2.06 GHz exactly. The model bench trims
 on the transistors, fits the tables at that code and repeats the fixture on the model.
 Its row, model_isolation, compares the model with the transistors (arrays extracted)
-in the CI run of commit efa9851.
+in the CI run of commit 63f908e.
 
 ## Wake-up sequencer
 
@@ -140,7 +140,7 @@ tb/wake_seq_bench.sv runs rtl/wake_seq.sv and its gates in Icarus against a cycl
 over 20000 cycles of random pd, and tb/wake_seq_reset.sv counts X or Z outputs in reset. scripts/seqflow.sh takes it through the OpenROAD flow on
 sky130hd at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and a 26 MHz clock. The
 supply, wakeup and duplex benches simulate the routed netlist. Its figures come from the
-CI run of commit efa9851, on the RTL, the gates and the routed design.
+CI run of commit 63f908e, on the RTL, the gates and the routed design.
 
 ## Benchmark
 
@@ -154,36 +154,37 @@ scaled sum = sum x 82 s / the probe's CPU time on the machine of the run
 ```
 
 CI times the configuration with `/usr/bin/time`, and `scripts/signoff_cost.py` adds up
-the run folders' times. The figures come from the `.ci/run` of commit efa9851 on
+the run folders' times. The figures come from the `.ci/run` of commit 63f908e on
 8 cores, and the probe ran alone just before and just after it.
 
 | Measure | Value |
 |---|---|
-| CPU time of the kelbal configuration | 71.7 min (4224 s user, 81 s system) |
-| Sum of its 52 run folders' times | 71.4 min |
-| Speed probe's CPU time, before and after the run | 43.06 s and 42.65 s |
-| Scaled sum, the larger sum over the faster probe | 71.7 x 82 / 42.65 = 137.9 min |
-| Wall time of the configuration and of `.ci/run` | 13 min 26 s, about 21 min |
+| CPU time of the kelbal configuration | 65.1 min (3831 s user, 78 s system) |
+| Sum of its 52 run folders' times | 64.4 min |
+| Speed probe's CPU time, before and after the run | 42.63 s and 42.14 s |
+| Scaled sum, the larger sum over the faster probe | 65.1 x 82 / 42.14 = 126.8 min |
+| Wall time of the configuration and of `.ci/run` | 12 min 32 s, 17 min 34 s |
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| wakeup | 4 | 24.2 | 6.2 (ff_hot, ss_cold) |
-| duplex | 4 | 17.2 | 4.5 (tt, ss_cold) |
-| supply | 2 | 13.7 | 8.4 (ff_hot, powered down) |
-| stress | 4 | 5.1 | |
-| stability | 4 | 4.1 | |
-| seqflow | 1 | 3.1 | |
-| trim | 14 | 1.5 | |
-| coverage, model, rbal and the rest | 19 | 2.5 | |
+| wakeup | 4 | 20.8 | 5.3 (tt) |
+| duplex | 4 | 15.1 | 4.2 (ss_cold) |
+| supply | 2 | 13.1 | 8.2 (ff_hot, powered down) |
+| stress | 4 | 5.0 | |
+| stability | 4 | 3.3 | |
+| seqflow | 1 | 3.3 | |
+| trim | 14 | 1.6 | |
+| coverage, model, rbal and the rest | 19 | 2.2 | |
 
 Merged-finger netlists and KLU in every transient (doc/failures.rst) gave the cut. On
-2 cores of the slowest machine the configuration would take about 69 min, an estimate,
+2 cores of the slowest machine the configuration would take about 64 min, an estimate,
 not a run.
 
 ## What was run and what was not
 
-The `.ci/run` of commit efa9851 ran the build, the 386 Python tests and every
-configuration with its planted faults. It ended SIGNOFF PASS for rbal, cbal and cant and
+The `.ci/run` of commit 63f908e ran the build, the 386 Python tests and every
+configuration with its planted faults. The run of commit efa9851 before it gave the same
+figures (71.7 CPU-minutes, probe 42.65 s). It ended SIGNOFF PASS for rbal, cbal and cant and
 SIGNOFF OPEN for kelbal (25 of 26 spec items, faults 3 of 3). The LNA, bias, coil and
 sequencer are not drawn, and no configuration signs off balance_core. `make loss` ran
 outside CI on commit 741f11b. `make crossings`, `make records` and the schematic runs
