@@ -193,8 +193,9 @@ were not run again, so they lack the register buffers and the single pad shunt.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy. The CI run
-caught every fault, and the figures come from `signoff sim` runs on a patched copy.
+Each fault is a patch in tests/faults/ that signoff applies to a copy. The CI run caught
+every fault. The figures come from `signoff sim` runs of the third release (commit
+fb9c0d4) on a patched copy, with the LNA as schematic.
 
 | Fault | Caught by |
 |---|---|
