@@ -193,9 +193,9 @@ were not run again, so they lack the register buffers and the single pad shunt.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy. The CI run caught
-every fault. The figures come from `signoff sim` runs of the third release (commit
-fb9c0d4) on a patched copy, with the LNA as schematic.
+Each fault is a patch in tests/faults/ that signoff applies to a copy, and the CI run
+caught each. The figures come from `signoff sim` runs on a patched copy in the third
+release (reported in commit fb9c0d4), on the schematic LNA.
 
 | Fault | Caught by |
 |---|---|
