@@ -5,9 +5,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-# Array sizes: R_BAL 9 bits, C_BAL 5 bits, C_ANT 5 bits
-SIZES = {"rb": 512, "cb": 32, "ca": 32}
+# Array sizes: R_BAL 11 bits, fine C_BAL and C_ANT 5 bits, coarse C_BAL 2 bits, coarse C_ANT 3 bits
+SIZES = {"rb": 2048, "cb": 32, "ca": 32, "cbr": 4, "car": 8}
 ARRAYS = ("rb", "cb", "ca")
+FIELDS = ("rb", "cb", "ca", "cbr", "car")
+
+# Order of the code pins on the top level
+PIN_ORDER = ("rb", "cb", "cbr", "ca", "car")
 
 # The Newton step aims C_BAL at the lowest code that keeps C_ANT this many LSB
 # inside its range, because every step of C_BAL costs k times as much at ANT
@@ -45,16 +49,18 @@ class Code:
     rb: int
     cb: int
     ca: int
+    cbr: int = 0
+    car: int = 0
 
     def moved(self, array, step):
-        values = {name: getattr(self, name) for name in ARRAYS}
+        values = {name: getattr(self, name) for name in FIELDS}
         values[array] = min(max(values[array] + step, 0), SIZES[array] - 1)
         return Code(**values)
 
     def bits(self):
-        """Return the code pins as {pin name: 0 or 1}, rb0 to rb8, cb0 to cb4, ca0 to ca4."""
+        """Return the code pins as {pin name: 0 or 1}, in the order of the top level's pins."""
         pins = {}
-        for array in ARRAYS:
+        for array in PIN_ORDER:
             value = getattr(self, array)
             for bit in range(int(math.log2(SIZES[array]))):
                 pins[f"{array}{bit}"] = (value >> bit) & 1
@@ -159,7 +165,7 @@ def _newton(code, base, slopes):
     )
 
 
-def search(evaluate, start=Code(256, 8, 16), max_evaluations=MAX_EVALUATIONS, newton_steps=3,
+def search(evaluate, start=Code(600, 8, 16), max_evaluations=MAX_EVALUATIONS, newton_steps=3,
            bal_capacitance=None):
     """Find the code of least loss that nulls the bridge.
 

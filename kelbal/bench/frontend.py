@@ -11,12 +11,12 @@ import numpy as np
 
 from kelbal.ngspice import Shared, SimulationError
 from kelbal.register import REGISTER, driver
-from kelbal.trim import ARRAYS, SIZES, Code
+from kelbal.trim import FIELDS, Code
 
 ROOT = Path(__file__).resolve().parents[2]
 FREQUENCY = 2.0e9
 BAND = np.arange(1.94e9, 2.06e9 + 1e6, 5e6)
-CODE_PINS = [f"{array}{bit}" for array in ARRAYS for bit in range(int(math.log2(SIZES[array])))]
+CODE_PINS = list(Code(0, 0, 0).bits())
 UPPER_LEVELS = ["spice/hybrid_coil.spice", "spice/balance_core.spice", "spice/kelbal_pads.spice", "spice/kelbal.spice"]
 
 # KLU factors the transients' 4000 equations in a third of Sparse's time; .noise needs Sparse
@@ -29,7 +29,7 @@ def log(message):
 
 def print_code(code):
     """Print the balance code as figures, one per array."""
-    for array in ARRAYS:
+    for array in FIELDS:
         print(f"code_{array} = {getattr(code, array)}")
 
 
