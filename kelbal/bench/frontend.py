@@ -1,6 +1,5 @@
 """The whole front end in its fixture, as a deck and as a loaded circuit."""
 
-import math
 import os
 import resource
 import sys
