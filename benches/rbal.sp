@@ -10,7 +10,7 @@ Vport port 0 dc 0 ac 1
 Rport port bal 50
 
 * Array
-Xdut bal 0 vdd rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rbal
+Xdut bal 0 vdd rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rbal
 
 * Code sources, each through 1 kohm into its register buffer
 .include ../build/register/register.spice
@@ -41,10 +41,16 @@ Xreg_rb7 brb7 0 0 vdd vdd rb7 sky130_fd_sc_hd__buf_2
 Vrb8 level8 0 dc 0
 Rrb8 level8 brb8 1k
 Xreg_rb8 brb8 0 0 vdd vdd rb8 sky130_fd_sc_hd__buf_2
+Vrb9 level9 0 dc 0
+Rrb9 level9 brb9 1k
+Xreg_rb9 brb9 0 0 vdd vdd rb9 sky130_fd_sc_hd__buf_2
+Vrb10 level10 0 dc 0
+Rrb10 level10 brb10 1k
+Xreg_rb10 brb10 0 0 vdd vdd rb10 sky130_fd_sc_hd__buf_2
 
 .control
 let high = @vdd[dc]
-let codes = 512
+let codes = 2048
 let conductance = vector(codes) * 0
 let susceptance = vector(codes) * 0
 
@@ -54,7 +60,7 @@ let susceptance = vector(codes) * 0
 let code = 0
 while code lt codes
   let rest = code
-  foreach bit 0 1 2 3 4 5 6 7 8
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
     let want$bit = rest - 2 * floor(rest / 2)
     let level = high * want$bit
     alter vrb$bit dc = $&level
@@ -62,7 +68,7 @@ while code lt codes
   end
   op
   set point = $curplot
-  foreach bit 0 1 2 3 4 5 6 7 8
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
     let gate = v(xdut.gate$bit) / high
     if abs(gate - want$bit) gt 0.05
       echo Error: gate of bit $bit at $&gate of vdd at code $&code

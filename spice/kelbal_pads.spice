@@ -22,10 +22,11 @@ Cw_outn outn vss 20f
 
 * Antenna pad shunt
 .subckt ant_pad ant vss
-* One fixed MIM of 0.29 pF, so the C_ANT trim sits mid-range. The LNA inputs and the
-* array switches load both coil ends, and the ANT end must carry k = 1.5 times the BAL
-* end's capacitance
-XCpad ant vss sky130_fd_pr__cap_mim_m3_1 w=11.84 l=11.84 m=1 mult=1
+* The coarse C_ANT bank's open residue, about 0.34 pF, took the place of most of the
+* fixed shunt. This MIM holds the rest, so the fine C_ANT code for the 50 ohm antenna
+* stays mid-range with the banks at code 0 and the widened network's new capacitance
+* at BAL (k = 1.5 times as much is needed at ANT)
+XCpad ant vss sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37 m=1 mult=1
 * Pad and its run to the core, estimated
 Cw_ant ant vss 80f
 .ends ant_pad

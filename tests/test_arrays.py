@@ -41,7 +41,7 @@ def test_rbal_known_answer():
     assert figures["r_max_ohm"] == pytest.approx(110.0, rel=1e-9)
     assert figures["step_max_ohm"] == pytest.approx(0.1, rel=1e-6)
     assert figures["c_bal_fF_code0"] == pytest.approx(95.0, rel=1e-9)
-    assert figures["c_bal_fF_code511"] == pytest.approx(30.0, rel=1e-9)
+    assert figures["c_bal_fF_code_top"] == pytest.approx(30.0, rel=1e-9)
 
 
 def test_rbal_span_in_both_orders():
@@ -50,7 +50,7 @@ def test_rbal_span_in_both_orders():
     assert figures["r_min_ohm"] == pytest.approx(58.9, rel=1e-9)
     assert figures["r_max_ohm"] == pytest.approx(110.0, rel=1e-9)
     assert figures["c_bal_fF_code0"] == pytest.approx(30.0, rel=1e-9)
-    assert figures["c_bal_fF_code511"] == pytest.approx(95.0, rel=1e-9)
+    assert figures["c_bal_fF_code_top"] == pytest.approx(95.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
@@ -269,7 +269,7 @@ def test_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert arrays.main(["rbal"]) == 0
     printed = capsys.readouterr().out
     for line in ("r_min_ohm = 58.9", "r_max_ohm = 110", "step_max_ohm = 0.1", "c_bal_fF_code0 = 95",
-                 "c_bal_fF_code511 = 30"):
+                 "c_bal_fF_code_top = 30"):
         assert f"\n{line}\n" in printed
 
 

@@ -15,8 +15,10 @@ FREQUENCY = 2e9
 OMEGA = 2 * math.pi * FREQUENCY
 
 # Codes of each array
-RBAL_CODES = 512
+RBAL_CODES = 2048
 CAPACITOR_CODES = 32
+CBAL_RANGE_CODES = 4
+CANT_RANGE_CODES = 8
 
 # Range of R_BAL over which the step is judged, and the fewest steps that must touch it
 STEP_RANGE = (60.0, 100.0)
@@ -64,8 +66,8 @@ def rbal_figures(conductance, susceptance):
     farads = capacitance(susceptance)
 
     # Reject values no working array gives
-    if ohms.min() < 20 or ohms.max() > 500:
-        raise ValueError(f"R_BAL spans {ohms.min():.4g} to {ohms.max():.4g} ohm, outside 20 to 500 ohm")
+    if ohms.min() < 20 or ohms.max() > 1000:
+        raise ValueError(f"R_BAL spans {ohms.min():.4g} to {ohms.max():.4g} ohm, outside 20 to 1000 ohm")
     if farads.min() < 0:
         raise ValueError(f"negative capacitance at BAL, {farads.min() * 1e15:.4g} fF at code {int(farads.argmin())}")
 
@@ -78,7 +80,7 @@ def rbal_figures(conductance, susceptance):
         "r_max_ohm": float(ohms.max()),
         "step_max_ohm": step,
         "c_bal_fF_code0": float(farads[0] * 1e15),
-        "c_bal_fF_code511": float(farads[-1] * 1e15),
+        "c_bal_fF_code_top": float(farads[-1] * 1e15),
     }
 
 
@@ -109,6 +111,39 @@ def capacitor_figures(conductance, susceptance, name, low, high):
     }
 
 
+def bank_figures(conductance, susceptance, name, codes, low, high):
+    """Open residue, smallest and largest step (on less off), span in pF, and Q at the top code."""
+    conductance = _vector(conductance, codes, f"{name} conductance")
+    susceptance = _vector(susceptance, codes, f"{name} susceptance")
+    farads = capacitance(susceptance)
+
+    # Reject values no working bank gives
+    if farads.min() < low or farads.max() > high:
+        raise ValueError(f"{name} spans {farads.min() * 1e12:.4g} to {farads.max() * 1e12:.4g} pF, "
+                         f"outside {low * 1e12:g} to {high * 1e12:g} pF")
+    if conductance[-1] <= 0:
+        raise ValueError(f"{name} has no conductance at code {codes - 1}, so its Q is unbounded")
+
+    steps = np.diff(farads)
+    values = {
+        "c_off_pf": float(farads[0] * 1e12),
+        "step_min_pf": float(steps.min() * 1e12),
+        "step_max_pf": float(steps.max() * 1e12),
+        "span_pf": float((farads[-1] - farads[0]) * 1e12),
+        "q_top": float(susceptance[-1] / conductance[-1]),
+    }
+    values.update({f"c_code{code}_pf": float(value * 1e12) for code, value in enumerate(farads)})
+    return values
+
+
+def cbal_range_figures(conductance, susceptance):
+    return bank_figures(conductance, susceptance, "coarse C_BAL", CBAL_RANGE_CODES, 5e-15, 2e-12)
+
+
+def cant_range_figures(conductance, susceptance):
+    return bank_figures(conductance, susceptance, "coarse C_ANT", CANT_RANGE_CODES, 20e-15, 4e-12)
+
+
 def cbal_figures(conductance, susceptance):
     return capacitor_figures(conductance, susceptance, "C_BAL", 5e-15, 1e-12)
 
@@ -119,7 +154,17 @@ def cant_figures(conductance, susceptance):
 
 # Codes and figures of each array
 ARRAYS = {"rbal": (RBAL_CODES, rbal_figures), "cbal": (CAPACITOR_CODES, cbal_figures),
-          "cant": (CAPACITOR_CODES, cant_figures)}
+          "cant": (CAPACITOR_CODES, cant_figures), "cbal_range": (CBAL_RANGE_CODES, cbal_range_figures),
+          "cant_range": (CANT_RANGE_CODES, cant_range_figures)}
+
+
+def pad_by_code(pad_susceptance):
+    """The whole ANT pad at each coarse C_ANT code, with C_ANT at code 0, in pF."""
+    farads = capacitance(_vector(pad_susceptance, CANT_RANGE_CODES, "pad susceptance"))
+    if farads.min() < 0.05e-12 or farads.max() > 5e-12:
+        raise ValueError(f"the ANT pad reads {farads.min() * 1e12:.4g} to {farads.max() * 1e12:.4g} pF, "
+                         "outside 0.05 to 5 pF")
+    return {f"pad_code{code}_pf": float(value * 1e12) for code, value in enumerate(farads)}
 
 
 def pad_figures(pad_susceptance, c_min_pf):
@@ -136,13 +181,15 @@ def pad_figures(pad_susceptance, c_min_pf):
 def figures(array, folder):
     """Read one array's sweep from its deck's folder and return its figures."""
     codes, compute = ARRAYS[array]
-    columns = ["conductance", "susceptance"] + (["pad_susceptance"] if array == "cant" else [])
+    columns = ["conductance", "susceptance"] + (["pad_susceptance"] if array in ("cant", "cant_range") else [])
     table = read_columns(Path(folder) / f"{array}.txt", "code", real=columns, rows=codes)
     if not np.array_equal(table["code"], np.arange(codes)):
         raise ValueError(f"{array}.txt does not list the codes 0 to {codes - 1} in order")
     values = compute(table["conductance"], table["susceptance"])
     if array == "cant":
         values.update(pad_figures(table["pad_susceptance"], values["c_min_pf"]))
+    if array == "cant_range":
+        values.update(pad_by_code(table["pad_susceptance"]))
     return values
 
 
