@@ -26,8 +26,8 @@ Rrst rsts rst_n 1k
 Vpd pds 0 pwl(0 {vdd} 46.154n {vdd} 46.354n 0)
 Rpd pds pd 1k
 
-* Set the balance codes to mid scale (R_BAL 256, C_BAL 16, C_ANT 16) through the
-* register buffers
+* Set the balance codes near the 50 ohm null with the coarse banks at code 0 (R_BAL 600,
+* C_BAL 16, C_ANT 16) through the register buffers
 Vrb0 srb0 0 0
 Rrb0 srb0 brb0 1k
 Xreg_rb0 brb0 vss vss vdd vdd rb0 sky130_fd_sc_hd__buf_2
@@ -37,24 +37,30 @@ Xreg_rb1 brb1 vss vss vdd vdd rb1 sky130_fd_sc_hd__buf_2
 Vrb2 srb2 0 0
 Rrb2 srb2 brb2 1k
 Xreg_rb2 brb2 vss vss vdd vdd rb2 sky130_fd_sc_hd__buf_2
-Vrb3 srb3 0 0
+Vrb3 srb3 0 {vdd}
 Rrb3 srb3 brb3 1k
 Xreg_rb3 brb3 vss vss vdd vdd rb3 sky130_fd_sc_hd__buf_2
-Vrb4 srb4 0 0
+Vrb4 srb4 0 {vdd}
 Rrb4 srb4 brb4 1k
 Xreg_rb4 brb4 vss vss vdd vdd rb4 sky130_fd_sc_hd__buf_2
 Vrb5 srb5 0 0
 Rrb5 srb5 brb5 1k
 Xreg_rb5 brb5 vss vss vdd vdd rb5 sky130_fd_sc_hd__buf_2
-Vrb6 srb6 0 0
+Vrb6 srb6 0 {vdd}
 Rrb6 srb6 brb6 1k
 Xreg_rb6 brb6 vss vss vdd vdd rb6 sky130_fd_sc_hd__buf_2
 Vrb7 srb7 0 0
 Rrb7 srb7 brb7 1k
 Xreg_rb7 brb7 vss vss vdd vdd rb7 sky130_fd_sc_hd__buf_2
-Vrb8 srb8 0 {vdd}
+Vrb8 srb8 0 0
 Rrb8 srb8 brb8 1k
 Xreg_rb8 brb8 vss vss vdd vdd rb8 sky130_fd_sc_hd__buf_2
+Vrb9 srb9 0 {vdd}
+Rrb9 srb9 brb9 1k
+Xreg_rb9 brb9 vss vss vdd vdd rb9 sky130_fd_sc_hd__buf_2
+Vrb10 srb10 0 0
+Rrb10 srb10 brb10 1k
+Xreg_rb10 brb10 vss vss vdd vdd rb10 sky130_fd_sc_hd__buf_2
 Vcb0 scb0 0 0
 Rcb0 scb0 bcb0 1k
 Xreg_cb0 bcb0 vss vss vdd vdd cb0 sky130_fd_sc_hd__buf_2
@@ -70,6 +76,12 @@ Xreg_cb3 bcb3 vss vss vdd vdd cb3 sky130_fd_sc_hd__buf_2
 Vcb4 scb4 0 {vdd}
 Rcb4 scb4 bcb4 1k
 Xreg_cb4 bcb4 vss vss vdd vdd cb4 sky130_fd_sc_hd__buf_2
+Vcbr0 scbr0 0 0
+Rcbr0 scbr0 bcbr0 1k
+Xreg_cbr0 bcbr0 vss vss vdd vdd cbr0 sky130_fd_sc_hd__buf_2
+Vcbr1 scbr1 0 0
+Rcbr1 scbr1 bcbr1 1k
+Xreg_cbr1 bcbr1 vss vss vdd vdd cbr1 sky130_fd_sc_hd__buf_2
 Vca0 sca0 0 0
 Rca0 sca0 bca0 1k
 Xreg_ca0 bca0 vss vss vdd vdd ca0 sky130_fd_sc_hd__buf_2
@@ -85,11 +97,21 @@ Xreg_ca3 bca3 vss vss vdd vdd ca3 sky130_fd_sc_hd__buf_2
 Vca4 sca4 0 {vdd}
 Rca4 sca4 bca4 1k
 Xreg_ca4 bca4 vss vss vdd vdd ca4 sky130_fd_sc_hd__buf_2
+Vcar0 scar0 0 0
+Rcar0 scar0 bcar0 1k
+Xreg_car0 bcar0 vss vss vdd vdd car0 sky130_fd_sc_hd__buf_2
+Vcar1 scar1 0 0
+Rcar1 scar1 bcar1 1k
+Xreg_car1 bcar1 vss vss vdd vdd car1 sky130_fd_sc_hd__buf_2
+Vcar2 scar2 0 0
+Rcar2 scar2 bcar2 1k
+Xreg_car2 bcar2 vss vss vdd vdd car2 sky130_fd_sc_hd__buf_2
 
 * Place the sequencer and the front end
 Xseq clk rst_n pd bias_en lna_en ready vdd vss wake_seq
 Xdut tx ant outp outn vdd vss bias_en lna_en
-+ rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 cb0 cb1 cb2 cb3 cb4 ca0 ca1 ca2 ca3 ca4 kelbal
++ rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 cb0 cb1 cb2 cb3 cb4 cbr0 cbr1
++ ca0 ca1 ca2 ca3 ca4 car0 car1 car2 kelbal
 
 * Load ready with its estimated wire to the radio's logic
 Cw_ready ready vss 20f

@@ -23,7 +23,9 @@ Cw_bal bal vss 50f
 .subckt balance_core ant bal vss vdd rb0 cb0 ca0
 Xrbal bal vss vdd rb0 rbal
 Xcbal bal vss vdd cb0 cbal
+Xcbal_range bal vss vdd cb0 cbal_range
 Xcant ant vss vdd ca0 cant
+Xcant_range ant vss vdd ca0 cant_range
 .ends balance_core
 """
 TOP = "Xdut tx ant outp outn vdd vss bias_en lna_en rb0 cb0 ca0 kelbal"
@@ -43,6 +45,12 @@ C0 x1_drain vss 1.2f
 .subckt cant ant vss vdd ca0
 Xinv ca0 sel vdd vss inverter
 .ends cant
+.subckt cbal_range bal vss vdd cbr0
+XS0 drain0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15
+.ends cbal_range
+.subckt cant_range ant vss vdd car0
+XS0 drain0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=116 l=0.15
+.ends cant_range
 .subckt inverter a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 XP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={2 * 1} l=0.15
@@ -69,8 +77,8 @@ def test_devices_and_their_nets_through_the_hierarchy():
     print("netlist: ports map to the parent's nets, inner nets take the instance path")
     devices = by_name(find_devices(hierarchy(), TOP))
     assert sorted(devices) == [
-        "xdut.xcore.xcant.xinv.xn", "xdut.xcore.xcant.xinv.xp", "xdut.xcore.xcbal.x0",
-        "xdut.xcore.xrbal.xdp0", "xdut.xcore.xrbal.xs0", "xdut.xlna.xm1"]
+        "xdut.xcore.xcant.xinv.xn", "xdut.xcore.xcant.xinv.xp", "xdut.xcore.xcant_range.xs0", "xdut.xcore.xcbal.x0",
+        "xdut.xcore.xcbal_range.xs0", "xdut.xcore.xrbal.xdp0", "xdut.xcore.xrbal.xs0", "xdut.xlna.xm1"]
     assert devices["xdut.xcore.xrbal.xs0"] == Device(
         "xdut.xcore.xrbal.xs0", "rbal", 1, "xdut.xcore.xrbal.drain0", "xdut.xcore.xrbal.gate0", "vss", "vss")
     assert devices["xdut.xcore.xrbal.xdp0"] == Device(
@@ -85,14 +93,14 @@ def test_devices_and_their_nets_through_the_hierarchy():
 
 def test_project_netlists(tmp_path):
     print("netlist: the project's own schematics and upper levels")
-    text = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("rbal", "cbal", "cant", "lna", "bias"))
+    text = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("rbal", "cbal", "cbal_range", "cant", "cant_range", "lna", "bias"))
     path = tmp_path / "cells.spice"
     path.write_text(text)
     devices = find_devices(read_hierarchy(path), instance())
     print(f"{len(devices)} devices")
     named = by_name(devices)
     assert named["xdut.xcore.xrbal.xs0"].nets() == ("xdut.xcore.xrbal.drain0", "xdut.xcore.xrbal.gate0", "vss", "vss")
-    assert {device.cell for device in devices} == {"rbal", "cbal", "cant", "lna"}
+    assert {device.cell for device in devices} == {"rbal", "cbal", "cbal_range", "cant", "cant_range", "lna"}
     assert any(device.drain == "outp" for device in devices if device.cell == "lna")
     assert not any(device.name.startswith("xdut.xbias") for device in devices)
 

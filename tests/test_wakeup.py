@@ -99,6 +99,6 @@ def test_deck_matches_the_post_script():
     assert float(delay.group(1)) * 1e-9 == pytest.approx(wakeup.TONE_START, abs=1e-12)
     windows = (float(stop.group(1)) * 1e-9 - wakeup.TONE_START) * wakeup.TONE_HZ / wakeup.WINDOW_PERIODS
     assert windows >= 17
-    for pin in ["rb0", "rb8", "cb0", "cb4", "ca0", "ca4"]:
+    for pin in ["rb0", "rb10", "cb0", "cb4", "cbr1", "ca0", "ca4", "car2"]:
         assert re.search(rf"^Xreg_{pin} b{pin} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2$", text, re.M)
     assert "register.spice" in text

@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ from kelbal.model import (EXCITATIONS, FLICKER_HZ, FREQUENCIES, LNA_PINS, MODEL_
 from kelbal.ngspice import SimulationError, read_values, run_batch
 from kelbal.netlist import NetlistError
 from kelbal.register import BUFFER, REGISTER
-from kelbal.trim import Code, SearchError
+from kelbal.trim import FIELDS, SearchError
 
 SWEEP = "ac lin 3 {:.6e} {:.6e}".format(FREQUENCIES[0], FREQUENCIES[-1])
 
@@ -69,19 +70,17 @@ def lna_copy(label, excitation, vdd):
 def array_copy(port, drive, vdd):
     """One array on its own supply and code resistors, driven at its port or its supply."""
     label = f"{port}_{drive}"
-    pins = {"bal": [f"rb{bit}" for bit in range(9)] + [f"cb{bit}" for bit in range(5)],
-            "ant": [f"ca{bit}" for bit in range(5)]}[port]
-    lines = [f"* {port} array driven at its {drive}"]
-    for pin in pins:
-        lines.append(f"R{pin}_{label} s{pin} b{pin}_{label} 1k")
-        lines.append(f"Xreg_{pin}_{label} b{pin}_{label} 0 0 vdd_{label} vdd_{label} {pin}_{label} {BUFFER}")
-    names = " ".join(f"{pin}_{label}" for pin in pins)
-    if port == "bal":
-        rb, cb = names.split()[:9], names.split()[9:]
-        lines.append(f"Xrbal_{label} {label} 0 vdd_{label} {' '.join(rb)} rbal")
-        lines.append(f"Xcbal_{label} {label} 0 vdd_{label} {' '.join(cb)} cbal")
-    else:
-        lines.append(f"Xcant_{label} {label} 0 vdd_{label} {names} cant")
+    arrays = {"bal": [("rbal", "rb", 11), ("cbal", "cb", 5), ("cbal_range", "cbr", 2)],
+              "ant": [("cant", "ca", 5), ("cant_range", "car", 3)]}[port]
+    lines = [f"* {port} arrays driven at their {drive}"]
+    for cell, pin, bits in arrays:
+        names = []
+        for bit in range(bits):
+            name = f"{pin}{bit}"
+            lines.append(f"R{name}_{label} s{name} b{name}_{label} 1k")
+            lines.append(f"Xreg_{name}_{label} b{name}_{label} 0 0 vdd_{label} vdd_{label} {name}_{label} {BUFFER}")
+            names.append(f"{name}_{label}")
+        lines.append(f"X{cell}_{label} {label} 0 vdd_{label} {' '.join(names)} {cell}")
     lines.append(f"Vport_{label} {label} 0 dc 0 {'ac 1' if drive == 'port' else 'ac 0'}")
     lines.append(f"Vvdd_{label} vdd_{label} 0 dc {vdd} {'ac 1' if drive == 'supply' else 'ac 0'}")
     return lines
@@ -211,7 +210,7 @@ def bal_map_deck(header, netlist, code, vdd, variants):
 def write_records(target, corner, header, netlist, vdd, code, history, cards, folder):
     """Sweep of the model at the code, and at the map corner the code map and the search's path."""
     target = Path(target)
-    records.write_csv(target / "code.csv", ["rb", "cb", "ca"], [[code.rb, code.cb, code.ca]])
+    records.write_csv(target / "code.csv", list(FIELDS), [[getattr(code, name) for name in FIELDS]])
     records.write_csv(target / "search.csv", ["rb", "cb", "ca", "isolation_db"],
                       [[step.rb, step.cb, step.ca, f"{-20 * math.log10(abs(error) + 1e-30):.3f}"]
                        for step, error in history])
@@ -229,8 +228,8 @@ def write_records(target, corner, header, netlist, vdd, code, history, cards, fo
     # Tabulate R_BAL and C_BAL one at a time around the code
     rbs, cbs = records.map_codes(code)
     variants = {"base": code}
-    variants.update({f"rb{rb}": Code(rb, code.cb, code.ca) for rb in rbs})
-    variants.update({f"cb{cb}": Code(code.rb, cb, code.ca) for cb in cbs})
+    variants.update({f"rb{rb}": replace(code, rb=rb) for rb in rbs})
+    variants.update({f"cb{cb}": replace(code, cb=cb) for cb in cbs})
     log(f"records: BAL arrays at {len(variants)} codes")
     text = run_batch(bal_map_deck(header, netlist, code, vdd, variants), folder / "map_blocks", "map_blocks")
     tables = {}

@@ -17,9 +17,9 @@ from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import SearchError
 
 # Blocks whose every 1.8 V MOS is held to the limit
-CELLS = ("rbal", "cbal", "cant", "lna")
+CELLS = ("rbal", "cbal", "cbal_range", "cant", "cant_range", "lna")
 # Blocks whose junctions are reported when forward biased
-SWITCHES = ("rbal", "cbal", "cant")
+SWITCHES = ("rbal", "cbal", "cbal_range", "cant", "cant_range")
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?")
 KIT = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
