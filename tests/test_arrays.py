@@ -8,7 +8,8 @@ import pytest
 from kelbal.bench import arrays
 from kelbal.bench.arrays import capacitor_figures, cbal_figures, cant_figures, largest_step, rbal_figures
 
-CODES = np.arange(512)
+CODES = np.arange(arrays.RBAL_CODES)
+STEP = 0.025
 OMEGA = 2 * math.pi * 2.0e9
 
 
@@ -34,20 +35,20 @@ def write_sweep(path, conductance, susceptance, codes=None):
 
 # R_BAL
 def test_rbal_known_answer():
-    print("rbal: 110 ohm falling 0.1 ohm a code, 95 to 30 fF")
-    figures = rbal_figures(*rbal_sweep(110 - 0.1 * CODES))
+    print("rbal: 110 ohm falling 0.025 ohm a code, 95 to 30 fF")
+    figures = rbal_figures(*rbal_sweep(110 - STEP * CODES))
     print(figures)
-    assert figures["r_min_ohm"] == pytest.approx(58.9, rel=1e-9)
+    assert figures["r_min_ohm"] == pytest.approx(58.825, rel=1e-9)
     assert figures["r_max_ohm"] == pytest.approx(110.0, rel=1e-9)
-    assert figures["step_max_ohm"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["step_max_ohm"] == pytest.approx(STEP, rel=1e-6)
     assert figures["c_bal_fF_code0"] == pytest.approx(95.0, rel=1e-9)
     assert figures["c_bal_fF_code_top"] == pytest.approx(30.0, rel=1e-9)
 
 
 def test_rbal_span_in_both_orders():
     print("rbal: a rising sweep gives the same span, and the end capacitances follow their codes")
-    figures = rbal_figures(*rbal_sweep(58.9 + 0.1 * CODES, np.linspace(30.0, 95.0, 512)))
-    assert figures["r_min_ohm"] == pytest.approx(58.9, rel=1e-9)
+    figures = rbal_figures(*rbal_sweep(58.825 + STEP * CODES, np.linspace(30.0, 95.0, CODES.size)))
+    assert figures["r_min_ohm"] == pytest.approx(58.825, rel=1e-9)
     assert figures["r_max_ohm"] == pytest.approx(110.0, rel=1e-9)
     assert figures["c_bal_fF_code0"] == pytest.approx(30.0, rel=1e-9)
     assert figures["c_bal_fF_code_top"] == pytest.approx(95.0, rel=1e-9)
@@ -55,19 +56,19 @@ def test_rbal_span_in_both_orders():
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
 def test_rbal_largest_step_in_both_orders(first, second):
-    print(f"rbal: extra steps of {first} ohm near 90 ohm and {second} ohm near 70 ohm, largest is 0.4 ohm")
-    ohms = 110 - 0.1 * CODES
-    ohms[200:] -= first
-    ohms[400:] -= second
-    assert rbal_figures(*rbal_sweep(ohms))["step_max_ohm"] == pytest.approx(0.1 + max(first, second), rel=1e-6)
+    print(f"rbal: extra steps of {first} ohm near 90 ohm and {second} ohm near 70 ohm, largest is 0.325 ohm")
+    ohms = 110 - STEP * CODES
+    ohms[800:] -= first
+    ohms[1600:] -= second
+    assert rbal_figures(*rbal_sweep(ohms))["step_max_ohm"] == pytest.approx(STEP + max(first, second), rel=1e-6)
 
 
 def test_rbal_step_outside_the_range_is_ignored():
     print("rbal: a 1 ohm step between 104 and 103 ohm is not judged")
-    ohms = 110 - 0.1 * CODES
-    ohms[60:] -= 0.9
-    assert ohms[59] > 100 and ohms[60] > 100 and ohms[-1] > 20
-    assert rbal_figures(*rbal_sweep(ohms))["step_max_ohm"] == pytest.approx(0.1, rel=1e-6)
+    ohms = 110 - STEP * CODES
+    ohms[240:] -= 0.975
+    assert ohms[239] > 100 and ohms[240] > 100 and ohms[-1] > 20
+    assert rbal_figures(*rbal_sweep(ohms))["step_max_ohm"] == pytest.approx(STEP, rel=1e-6)
 
 
 @pytest.mark.parametrize("upper, lower", [(100.4, 99.9), (99.9, 100.4), (60.3, 59.8), (59.8, 60.3)])
@@ -92,7 +93,7 @@ def test_step_that_spans_the_range_counts():
 def test_rbal_needs_100_steps_in_range():
     print("rbal: 100 steps touching 60 to 100 ohm pass, 99 fail")
     for inside, passes in ((100, True), (99, False)):
-        ohms = np.concatenate((np.linspace(150, 100.01, 512 - inside), np.linspace(99.9, 95.0, inside)))
+        ohms = np.concatenate((np.linspace(150, 100.01, CODES.size - inside), np.linspace(99.9, 95.0, inside)))
         step, counted = largest_step(ohms)
         assert counted == inside
         if passes:
@@ -103,13 +104,13 @@ def test_rbal_needs_100_steps_in_range():
 
 
 @pytest.mark.parametrize("code, value, message", [
-    (0, 501.0, "outside 20 to 500 ohm"),
-    (511, 19.0, "outside 20 to 500 ohm"),
+    (0, 1001.0, "outside 20 to 1000 ohm"),
+    (2047, 19.0, "outside 20 to 1000 ohm"),
     (300, -80.0, "not positive"),
 ])
 def test_rbal_implausible_resistance_fails(code, value, message):
     print(f"rbal: {value} ohm at code {code} fails")
-    ohms = 110 - 0.1 * CODES
+    ohms = 110 - STEP * CODES
     ohms[code] = value
     with pytest.raises(ValueError, match=message):
         rbal_figures(*rbal_sweep(ohms))
@@ -117,16 +118,16 @@ def test_rbal_implausible_resistance_fails(code, value, message):
 
 def test_rbal_negative_capacitance_fails():
     print("rbal: -1 fF at code 7 fails")
-    femtofarads = np.linspace(95.0, 30.0, 512)
+    femtofarads = np.linspace(95.0, 30.0, CODES.size)
     femtofarads[7] = -1.0
     with pytest.raises(ValueError, match="negative capacitance"):
-        rbal_figures(*rbal_sweep(110 - 0.1 * CODES, femtofarads))
+        rbal_figures(*rbal_sweep(110 - STEP * CODES, femtofarads))
 
 
 def test_rbal_wrong_length_or_nan_fails():
-    print("rbal: 511 codes or a nan fail")
-    conductance, susceptance = rbal_sweep(110 - 0.1 * CODES)
-    with pytest.raises(ValueError, match="511 codes, not 512"):
+    print("rbal: 2047 codes or a nan fail")
+    conductance, susceptance = rbal_sweep(110 - STEP * CODES)
+    with pytest.raises(ValueError, match="2047 codes, not 2048"):
         rbal_figures(conductance[:-1], susceptance[:-1])
     conductance[3] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
@@ -249,14 +250,14 @@ def test_pad_that_moves_with_code_fails():
 
 def test_file_with_wrong_codes_fails(tmp_path):
     print("rbal: a file with codes out of order, too few rows or no file fails")
-    conductance, susceptance = rbal_sweep(110 - 0.1 * CODES)
+    conductance, susceptance = rbal_sweep(110 - STEP * CODES)
     codes = CODES.astype(float)
-    codes[-1] = 600
+    codes[-1] = 5000
     write_sweep(tmp_path / "rbal.txt", conductance, susceptance, codes)
-    with pytest.raises(ValueError, match="codes 0 to 511"):
+    with pytest.raises(ValueError, match="codes 0 to 2047"):
         arrays.figures("rbal", tmp_path)
     write_sweep(tmp_path / "rbal.txt", conductance[:300], susceptance[:300])
-    with pytest.raises(ValueError, match="300 rows, not 512"):
+    with pytest.raises(ValueError, match="300 rows, not 2048"):
         arrays.figures("rbal", tmp_path)
     with pytest.raises(ValueError, match="cannot read"):
         arrays.figures("cbal", tmp_path)
@@ -264,11 +265,11 @@ def test_file_with_wrong_codes_fails(tmp_path):
 
 def test_script_prints_figures(tmp_path, monkeypatch, capsys):
     print("rbal: the script prints every figure as name = value")
-    write_sweep(tmp_path / "rbal.txt", *rbal_sweep(110 - 0.1 * CODES))
+    write_sweep(tmp_path / "rbal.txt", *rbal_sweep(110 - STEP * CODES))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert arrays.main(["rbal"]) == 0
     printed = capsys.readouterr().out
-    for line in ("r_min_ohm = 58.9", "r_max_ohm = 110", "step_max_ohm = 0.1", "c_bal_fF_code0 = 95",
+    for line in ("r_min_ohm = 58.825", "r_max_ohm = 110", "step_max_ohm = 0.025", "c_bal_fF_code0 = 95",
                  "c_bal_fF_code_top = 30"):
         assert f"\n{line}\n" in printed
 
@@ -281,3 +282,51 @@ def test_script_fails_without_data(tmp_path, monkeypatch):
     assert arrays.main(["cant"]) == 1
     assert arrays.main(["lna"]) == 2
     assert arrays.main([]) == 2
+
+
+# Coarse banks and the ends of R_BAL
+def test_bank_steps_span_and_residue():
+    print("banks: 40 fF open, steps of 150 and 140 fF, span on less off")
+    femtofarads = np.array([40.0, 190.0, 330.0, 480.0])
+    figures = arrays.cbal_range_figures(*capacitor_sweep(femtofarads, (20.0, 15.0)))
+    print(figures)
+    assert figures["c_off_pf"] == pytest.approx(0.040, rel=1e-9)
+    assert figures["step_min_pf"] == pytest.approx(0.140, rel=1e-9)
+    assert figures["step_max_pf"] == pytest.approx(0.150, rel=1e-9)
+    assert figures["span_pf"] == pytest.approx(0.440, rel=1e-9)
+    assert figures["q_top"] == pytest.approx(15.0, rel=1e-9)
+    assert figures["c_code3_pf"] == pytest.approx(0.480, rel=1e-9)
+
+
+def test_bank_of_the_wrong_size_or_range_fails():
+    print("banks: seven codes of C_ANT's bank, or 5 pF, fail")
+    with pytest.raises(ValueError, match="7 codes, not 8"):
+        arrays.cant_range_figures(*capacitor_sweep(np.linspace(300.0, 2000.0, 7)))
+    with pytest.raises(ValueError, match="outside"):
+        arrays.cant_range_figures(*capacitor_sweep(np.linspace(300.0, 5000.0, 8)))
+
+
+def test_rbal_reach_takes_both_ends():
+    print("rbal reach: 560 ohm at code 0 and 30 ohm at the top code")
+    figures = arrays.rbal_reach_figures(1 / np.array([560.0, 30.0]), np.zeros(2))
+    assert figures == {"r_min_ohm": pytest.approx(30.0), "r_max_ohm": pytest.approx(560.0)}
+    with pytest.raises(ValueError, match="at code 0"):
+        arrays.rbal_reach_figures(1 / np.array([30.0, 560.0]), np.zeros(2))
+
+
+def test_rbal_reach_file_lists_the_end_codes(tmp_path):
+    print("rbal reach: the file must list codes 0 and 2047")
+    conductance = 1 / np.array([560.0, 30.0])
+    write_sweep(tmp_path / "rbal_reach.txt", conductance, np.zeros(2), [0.0, 2047.0])
+    assert arrays.figures("rbal_reach", tmp_path)["r_max_ohm"] == pytest.approx(560.0)
+    write_sweep(tmp_path / "rbal_reach.txt", conductance, np.zeros(2), [0.0, 511.0])
+    with pytest.raises(ValueError, match="codes 0, 2047"):
+        arrays.figures("rbal_reach", tmp_path)
+
+
+def test_pad_at_each_coarse_code():
+    print("pad: the whole ANT pad at each coarse C_ANT code")
+    femtofarads = np.linspace(500.0, 2260.0, 8)
+    figures = arrays.pad_by_code(OMEGA * femtofarads * 1e-15)
+    assert figures["pad_code0_pf"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["pad_code7_pf"] == pytest.approx(2.26, rel=1e-9)

@@ -111,6 +111,15 @@ def capacitor_figures(conductance, susceptance, name, low, high):
     }
 
 
+def rbal_reach_figures(conductance, susceptance):
+    """R_BAL at code 0 and at the top code, which bound every code of the binary array."""
+    conductance = _vector(conductance, 2, "R_BAL conductance at the end codes")
+    ohms = resistance(conductance)
+    if not 20 < ohms[1] < ohms[0] < 1000:
+        raise ValueError(f"R_BAL reads {ohms[0]:.4g} ohm at code 0 and {ohms[1]:.4g} ohm at the top code")
+    return {"r_min_ohm": float(ohms[1]), "r_max_ohm": float(ohms[0])}
+
+
 def bank_figures(conductance, susceptance, name, codes, low, high):
     """Open residue, smallest and largest step (on less off), span in pF, and Q at the top code."""
     conductance = _vector(conductance, codes, f"{name} conductance")
@@ -155,7 +164,11 @@ def cant_figures(conductance, susceptance):
 # Codes and figures of each array
 ARRAYS = {"rbal": (RBAL_CODES, rbal_figures), "cbal": (CAPACITOR_CODES, cbal_figures),
           "cant": (CAPACITOR_CODES, cant_figures), "cbal_range": (CBAL_RANGE_CODES, cbal_range_figures),
-          "cant_range": (CANT_RANGE_CODES, cant_range_figures)}
+          "cant_range": (CANT_RANGE_CODES, cant_range_figures),
+          "rbal_reach": (2, rbal_reach_figures)}
+
+# Codes that a sweep lists, where they are not 0 to its count less one
+SWEPT = {"rbal_reach": np.array([0, RBAL_CODES - 1])}
 
 
 def pad_by_code(pad_susceptance):
@@ -183,8 +196,10 @@ def figures(array, folder):
     codes, compute = ARRAYS[array]
     columns = ["conductance", "susceptance"] + (["pad_susceptance"] if array in ("cant", "cant_range") else [])
     table = read_columns(Path(folder) / f"{array}.txt", "code", real=columns, rows=codes)
-    if not np.array_equal(table["code"], np.arange(codes)):
-        raise ValueError(f"{array}.txt does not list the codes 0 to {codes - 1} in order")
+    expected = SWEPT.get(array, np.arange(codes))
+    if not np.array_equal(table["code"], expected):
+        raise ValueError(f"{array}.txt does not list the codes {', '.join(map(str, expected))} in order"
+                         if array in SWEPT else f"{array}.txt does not list the codes 0 to {codes - 1} in order")
     values = compute(table["conductance"], table["susceptance"])
     if array == "cant":
         values.update(pad_figures(table["pad_susceptance"], values["c_min_pf"]))

@@ -21,7 +21,7 @@ POWER_DOWN_S = 2e-6
 RING_LIMIT_A = 0.1e-6
 
 # Mid-scale balance code
-CODE = Code(256, 16, 16)
+CODE = Code(600, 16, 16)
 RESET_RELEASE = 40e-9
 WAKE = 80e-9
 

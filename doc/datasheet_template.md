@@ -28,8 +28,8 @@ brings the front end out of power-down.
 ```
 
 The coil is a lumped model with self-inductances of 1.91 nH (ANT to tap) and 3.76 nH
-(tap to BAL), coupling 0.67 and a Q of 10. The balance arrays (rbal, cbal, cant) are
-drawn as one core. The LNA, bias, coil and sequencer are schematics.
+(tap to BAL), coupling 0.67 and a Q of 10. The balance arrays (rbal, cbal, cbal_range, cant,
+cant_range) are drawn as one core. The LNA, bias, coil and sequencer are schematics.
 
 ## Pins
 
@@ -44,9 +44,11 @@ drawn as one core. The LNA, bias, coil and sequencer are schematics.
 | RST_N | input | Asynchronous reset, active low, returns the sequencer to power-down |
 | PD | input | Power-down request, asynchronous, synchronised on CLK |
 | READY | output | High once the LNA has settled after a wake-up |
-| RB[8:0] | input | R_BAL code, static CMOS levels |
-| CB[4:0] | input | C_BAL code, static CMOS levels |
-| CA[4:0] | input | C_ANT code, static CMOS levels |
+| RB[10:0] | input | R_BAL code, static CMOS levels |
+| CB[4:0] | input | Fine C_BAL code, static CMOS levels |
+| CBR[1:0] | input | Coarse C_BAL code, static CMOS levels |
+| CA[4:0] | input | Fine C_ANT code, static CMOS levels |
+| CAR[2:0] | input | Coarse C_ANT code, static CMOS levels |
 
 ## Operating conditions
 
