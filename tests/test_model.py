@@ -166,8 +166,8 @@ def test_records_map_codes_clip():
     rb, cb = records.map_codes(Code(5, 30, 16))
     assert rb[0] == 0 and rb[-1] == 25
     assert cb[0] == 26 and cb[-1] == 31
-    rb, cb = records.map_codes(Code(500, 1, 16))
-    assert rb[-1] == 511 and cb[0] == 0
+    rb, cb = records.map_codes(Code(2040, 1, 16))
+    assert rb[-1] == 2047 and cb[0] == 0
 
 
 def test_records_map_isolation():

@@ -167,14 +167,28 @@ usable. The codes that it chose on the extraction are these:
 
 {{codes}}
 
-## Antenna pad
+## Antenna pad and coarse banks
 
-The ANT pad carries one fixed MIM shunt and the pad's own wiring beside the C_ANT array,
-so the capacitance that the antenna sees at the pad is larger than C_ANT's span alone.
-C_ANT at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0
-are these (cant bench, which runs at tt, the corner of the C_ANT span rows):
+Two coarse banks widen the balance network beside the fine arrays: a 2-bit bank of
+160 fF MIM units at BAL (cbal_range) and a 3-bit bank of 300 fF units at the ANT pad
+(cant_range). Each coarse step is smaller than the span of the fine array beside it, so
+the fine code fills every gap. An open coarse switch leaves part of its unit on the node,
+and that residue costs TX loss at every antenna, so the banks sit at code 0 for the
+50 ohm antenna. The banks at each corner (cbal_range and cant_range benches, on their
+capacitance extraction):
+
+{{banks}}
+
+The coarse C_ANT bank's open residue takes the place of most of the ANT pad's former
+fixed shunt. A 0.08 pF MIM and the pad's estimated 80 fF of wiring hold the rest. C_ANT
+at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0 are
+these (cant bench, which runs at tt, the corner of the C_ANT span rows):
 
 {{pad}}
+
+The whole ANT pad, with C_ANT at code 0, at each coarse C_ANT code (pF):
+
+{{pad_codes}}
 
 ## Antenna coverage
 
@@ -190,10 +204,7 @@ worst isolation are these:
 {{coverage}}
 
 The map shows the isolation that the trim reaches over the Smith chart out to VSWR 3,
-from the same composition, with the two circles marked. The present balance network
-spans about 58 to 109 ohm and 0.87 pF between the coil ends, which nulls the 50 ohm
-antenna at every corner but little of either circle. The figures are stretch goals that
-gate nothing yet.
+from the same composition, with the two circles marked.
 
 ![Isolation reached over the Smith chart](plots/coverage.png)
 
