@@ -546,3 +546,62 @@ Fix
    refinement keeps back at most a quarter of the budget. A search that reaches no
    55 dB code has no refinement, so its coordinate search gets the whole budget.
    tests/test_trim.py (the beyond-the-top and budget tests).
+
+R_BAL's widened span, first cut
+-------------------------------
+
+Symptom
+   The first 11-bit R_BAL (a 520 ohm base, bits 9 and 10 with switches at three tenths
+   of the bit) missed the locked step row on the schematic at tt, 0.299 against
+   0.25 ohm, and added 48.5 to 56.6 fF at BAL over the four corners against the 50 fF
+   budget. At ss_cold its bit-9 carry left a gap of 15 to 18 LSB.
+
+Cause
+   Bit 9's carry sat at 100.2 to 99.9 ohm, just inside the 60 to 100 ohm window of the
+   step row, and the new bits, whose switches carry a larger share of their resistance
+   than those of bits 0 to 8, do not match them. The switches also drift differently
+   from the resistors over the corners: the new bits are about 1.5% stronger at
+   ss_cold, where the carry then opens a gap, and weaker at ss_hot and ff_hot, where
+   it overlaps.
+
+Fix
+   A 580 ohm base puts bit 9's carry at 102 to 104 ohm at tt. The new switches are a
+   third of their bits, which brings the added capacitance to 41 to 48 fF, and bits 9
+   and 10 are made about 1.6% and 1% weaker at tt, so the ss_cold gaps fall to 6 and
+   15 LSB (1% of the conductance at their carries) and the other corners overlap. The
+   step row reads 0.198 ohm at tt, and R_BAL spans 29.9 to 559 ohm at tt and 37.3 to
+   636 ohm at ss_hot (``signoff sim`` of the rbal and rbal_reach benches, and a sweep
+   of the carries at every corner, all on the schematic).
+
+Coarse C_BAL switch Q at ss_hot
+-------------------------------
+
+Symptom
+   The first coarse C_BAL bank, switched for a closed Q of 15 at tt, gave a Q of 8.8 at
+   ss_hot, under the floor of 10.
+
+Cause
+   The switch's on-resistance rises by about 60% from tt to ss_hot (1.62 V, 105 C),
+   while the MIM rises by 11%.
+
+Fix
+   Switches 17% wider (14 and 28 fingers of 2 um): Q 17.6 at tt and 10.1 at ss_hot.
+   The open residue rose from 36 to 41 fF at tt and 45 fF at ss_hot, inside its 50 fF
+   row.
+
+ANT pad shunt after the coarse C_ANT bank
+-----------------------------------------
+
+Symptom
+   With the 0.29 pF pad MIM taken out for the coarse C_ANT bank's open residue, the
+   ANT pad at code 0 read 0.50 pF at tt against 0.54 pF before, while the widened
+   network's new capacitance at BAL needs about 0.14 pF more at ANT.
+
+Cause
+   The residue (0.34 pF at tt) replaces the former shunt, but the ANT end must also
+   carry k = 1.5 times the 80 to 100 fF that R_BAL's new bits and the coarse C_BAL
+   bank add at BAL, or the 50 ohm antenna's fine C_ANT code climbs toward its top.
+
+Fix
+   A 0.08 pF MIM stays at the pad beside the residue. With both banks at code 0 the
+   trims on the schematic then take fine C_ANT codes 6 to 14 over the four corners.

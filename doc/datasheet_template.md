@@ -112,6 +112,25 @@ per point without mismatch samples, with the arrays from their capacitance extra
 and the LNA, bias and coil as schematics. Every point is listed in "Loss coefficient at
 BAL" beside this datasheet.
 
+Before the widened network was drawn, its schematic was checked against that budget.
+R_BAL's new bits add 41 to 48 fF at BAL and the coarse C_BAL bank leaves 38 to 45 fF
+when open, 80 to 94 fF together over the four corners. The trim bench ran on the
+schematic of every block, with both coarse banks at code 0 and the core's wiring
+estimated as 30 fF more at BAL and ANT than the pads carry (a scratch copy of the pads
+subcircuit), once at each corner (`signoff sim` of the trim bench, no mismatch samples,
+on the netlists of commit 46b2150):
+
+| Corner | tx_loss (dB) | R_BAL / C_BAL / C_ANT code | Isolation (dB) |
+|---|---|---|---|
+| tt | 3.544 | 632 / 2 / 11 | 81.9 |
+| ss_cold | 3.632 | 675 / 0 / 7 | 71.5 |
+| ss_hot | 3.606 | 804 / 0 / 6 | 74.6 |
+| ff_hot | 3.450 | 590 / 1 / 14 | 68.5 |
+
+Every corner stayed under 3.85 dB, so the TX port's series inductor that the budget
+held in reserve was not needed. The extracted figures are in the table of electrical
+characteristics.
+
 ## Junctions under the TX tone
 
 Open C_BAL and C_ANT switches hold their drains a threshold below vdd, so their
