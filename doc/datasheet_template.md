@@ -28,8 +28,8 @@ brings the front end out of power-down.
 ```
 
 The coil is a lumped model with self-inductances of 1.91 nH (ANT to tap) and 3.76 nH
-(tap to BAL), coupling 0.67 and a Q of 10. The balance arrays (rbal, cbal, cant) are
-drawn as one core. The LNA, bias, coil and sequencer are schematics.
+(tap to BAL), coupling 0.67 and a Q of 10. The balance arrays (rbal, cbal, cbal_range, cant,
+cant_range) are drawn as one core. The LNA, bias, coil and sequencer are schematics.
 
 ## Pins
 
@@ -44,9 +44,11 @@ drawn as one core. The LNA, bias, coil and sequencer are schematics.
 | RST_N | input | Asynchronous reset, active low, returns the sequencer to power-down |
 | PD | input | Power-down request, asynchronous, synchronised on CLK |
 | READY | output | High once the LNA has settled after a wake-up |
-| RB[8:0] | input | R_BAL code, static CMOS levels |
-| CB[4:0] | input | C_BAL code, static CMOS levels |
-| CA[4:0] | input | C_ANT code, static CMOS levels |
+| RB[10:0] | input | R_BAL code, static CMOS levels |
+| CB[4:0] | input | Fine C_BAL code, static CMOS levels |
+| CBR[1:0] | input | Coarse C_BAL code, static CMOS levels |
+| CA[4:0] | input | Fine C_ANT code, static CMOS levels |
+| CAR[2:0] | input | Coarse C_ANT code, static CMOS levels |
 
 ## Operating conditions
 
@@ -110,6 +112,25 @@ per point without mismatch samples, with the arrays from their capacitance extra
 and the LNA, bias and coil as schematics. Every point is listed in "Loss coefficient at
 BAL" beside this datasheet.
 
+Before the widened network was drawn, its schematic was checked against that budget.
+R_BAL's new bits add 41 to 48 fF at BAL and the coarse C_BAL bank leaves 38 to 45 fF
+when open, 80 to 94 fF together over the four corners. The trim bench ran on the
+schematic of every block, with both coarse banks at code 0 and the core's wiring
+estimated as 30 fF more at BAL and ANT than the pads carry (a scratch copy of the pads
+subcircuit), once at each corner (`signoff sim` of the trim bench, no mismatch samples,
+on the netlists of commit 46b2150):
+
+| Corner | tx_loss (dB) | R_BAL / C_BAL / C_ANT code | Isolation (dB) |
+|---|---|---|---|
+| tt | 3.544 | 632 / 2 / 11 | 81.9 |
+| ss_cold | 3.632 | 675 / 0 / 7 | 71.5 |
+| ss_hot | 3.606 | 804 / 0 / 6 | 74.6 |
+| ff_hot | 3.450 | 590 / 1 / 14 | 68.5 |
+
+Every corner stayed under 3.85 dB, so the TX port's series inductor that the budget
+held in reserve was not needed. The extracted figures are in the table of electrical
+characteristics.
+
 ## Junctions under the TX tone
 
 Open C_BAL and C_ANT switches hold their drains a threshold below vdd, so their
@@ -165,14 +186,28 @@ usable. The codes that it chose on the extraction are these:
 
 {{codes}}
 
-## Antenna pad
+## Antenna pad and coarse banks
 
-The ANT pad carries one fixed MIM shunt and the pad's own wiring beside the C_ANT array,
-so the capacitance that the antenna sees at the pad is larger than C_ANT's span alone.
-C_ANT at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0
-are these (cant bench, which runs at tt, the corner of the C_ANT span rows):
+Two coarse banks widen the balance network beside the fine arrays: a 2-bit bank of
+160 fF MIM units at BAL (cbal_range) and a 3-bit bank of 300 fF units at the ANT pad
+(cant_range). Each coarse step is smaller than the span of the fine array beside it, so
+the fine code fills every gap. An open coarse switch leaves part of its unit on the node,
+and that residue costs TX loss at every antenna, so the banks sit at code 0 for the
+50 ohm antenna. The banks at each corner (cbal_range and cant_range benches, on their
+capacitance extraction):
+
+{{banks}}
+
+The coarse C_ANT bank's open residue takes the place of most of the ANT pad's former
+fixed shunt. A 0.08 pF MIM and the pad's estimated 80 fF of wiring hold the rest. C_ANT
+at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0 are
+these (cant bench, which runs at tt, the corner of the C_ANT span rows):
 
 {{pad}}
+
+The whole ANT pad, with C_ANT at code 0, at each coarse C_ANT code (pF):
+
+{{pad_codes}}
 
 ## Antenna coverage
 
@@ -188,10 +223,7 @@ worst isolation are these:
 {{coverage}}
 
 The map shows the isolation that the trim reaches over the Smith chart out to VSWR 3,
-from the same composition, with the two circles marked. The present balance network
-spans about 58 to 109 ohm and 0.87 pF between the coil ends, which nulls the 50 ohm
-antenna at every corner but little of either circle. The figures are stretch goals that
-gate nothing yet.
+from the same composition, with the two circles marked.
 
 ![Isolation reached over the Smith chart](plots/coverage.png)
 
