@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kelbal.coil import SKEW
-from kelbal.trim import ARRAYS, SIZES, Code, search
+from kelbal.trim import ARRAYS, BANKS, SIZES, START, Banks, search
 
 FREQUENCY = 2.0e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -20,13 +20,16 @@ BONDWIRE_H = 1e-9
 PORTS = ("ant", "bal", "vdd", "antenna")
 
 # Each array is a two-port (its node and its vdd) against chip vss
-ARRAY_NODES = {"rbal": "bal", "cbal": "bal", "cant": "ant"}
-ARRAY_CODES = {"rbal": "rb", "cbal": "cb", "cant": "ca"}
+ARRAY_NODES = {"rbal": "bal", "cbal": "bal", "cbal_range": "bal", "cant": "ant", "cant_range": "ant"}
+ARRAY_CODES = {"rbal": "rb", "cbal": "cb", "cbal_range": "cbr", "cant": "ca", "cant_range": "car"}
+
+# Capacitor arrays, whose tables the trim search reads
+CAPACITORS = tuple(name for name in ARRAY_NODES if ARRAY_CODES[name] in BANKS)
 
 # Tabulate the capacitor arrays at every code. Their extracted drains couple to one
 # another (up to 12 fF between neighbours), so closed bits do not add: the sum of
 # single-bit changes reads 5 to 7% high at code 31. R_BAL's bits add within 1e-4.
-TABULATED = ("cbal", "cant")
+TABULATED = CAPACITORS
 
 # Antenna circles: VSWR, phases
 CIRCLES = {"vswr15": 1.5, "vswr20": 2.0}
@@ -81,6 +84,15 @@ def map_grid(vswr=MAP_VSWR, radii=MAP_RADII, angles=MAP_ANGLES):
     phases = 2 * np.pi * np.arange(angles) / angles
     grid = (magnitudes[:, None] * np.exp(1j * phases[None, :])).ravel()
     return np.concatenate([[0j], grid])
+
+
+def banks_from_tables(tables, frequency=FREQUENCY):
+    """The search's bank tables: each capacitor array's admittance from its node to vss, its supply held."""
+    missing = [name for name in CAPACITORS if name not in tables]
+    if missing:
+        raise CompositionError(f"no table for {', '.join(missing)}")
+    return Banks({ARRAY_CODES[name]: [tables[name].admittance(value)[0, 0] for value in range(2 ** bits(name))]
+                  for name in CAPACITORS}, frequency)
 
 
 def fraction_reaching(isolations, limit=ISOLATION_LIMIT_DB):
@@ -248,6 +260,7 @@ class Composition:
         self.arrays = arrays
         self.corner = corner
         self.frequency = frequency
+        self._banks = None
 
     def load(self, code, z_antenna):
         """Admittance that the arrays and the antenna put across the ports."""
@@ -282,14 +295,15 @@ class Composition:
     def isolation_db(self, code, z_antenna):
         return -20 * math.log10(abs(self.bridge_error(code, z_antenna)) + 1e-30)
 
-    def bal_capacitance(self, value):
-        """C_BAL's capacitance at a code, from its table at the corner."""
-        return self.arrays["cbal"].admittance(value)[0, 0].imag / (2 * math.pi * self.frequency)
+    def banks(self):
+        """The capacitor banks' tables at the corner, as the search takes them."""
+        if self._banks is None:
+            self._banks = banks_from_tables(self.arrays, self.frequency)
+        return self._banks
 
-    def trim(self, z_antenna, start=Code(256, 8, 16)):
+    def trim(self, z_antenna, start=START):
         """Balance code search on the composition; returns kelbal.trim's Result."""
-        return search(lambda code: self.bridge_error(code, z_antenna), start=start,
-                      bal_capacitance=self.bal_capacitance)
+        return search(lambda code: self.bridge_error(code, z_antenna), start=start, banks=self.banks())
 
     def null_admittance(self, code, z_antenna):
         """Shunt admittance at BAL, on top of the arrays at the code, that nulls the TX gain.
@@ -306,9 +320,11 @@ class Composition:
 
     def needed_balance(self, code, z_antenna):
         """Resistance at BAL and the capacitance C_ANT - k C_BAL that the composed null asks for."""
-        bal_node = self.arrays["rbal"].admittance(code.rb)[0, 0] + self.arrays["cbal"].admittance(code.cb)[0, 0]
-        needed = bal_node + self.null_admittance(code, z_antenna)
-        ant_capacitance = self.arrays["cant"].admittance(code.ca)[0, 0].imag / OMEGA
+        node = {"bal": 0j, "ant": 0j}
+        for name, port in ARRAY_NODES.items():
+            node[port] += self.arrays[name].admittance(getattr(code, ARRAY_CODES[name]))[0, 0]
+        needed = node["bal"] + self.null_admittance(code, z_antenna)
+        ant_capacitance = node["ant"].imag / OMEGA
         conductance = needed.real
         resistance = 1 / conductance if conductance > 0 else math.inf
         return resistance, ant_capacitance - SKEW * needed.imag / OMEGA

@@ -102,6 +102,10 @@ class Code:
         return ends
 
 
+# Start code of a trim, near the 50 ohm antenna's null with both coarse banks open
+START = Code(600, 8, 16)
+
+
 class Banks:
     """Admittance of each capacitor bank at every code, at the corner of the trim.
 
@@ -366,7 +370,7 @@ def _bal_order(banks, code):
     return round(banks.bal_capacitance(code) * 1e18), code.cbr, code.car
 
 
-def search(evaluate, start=Code(600, 8, 16), max_evaluations=MAX_EVALUATIONS, newton_steps=3, banks=None):
+def search(evaluate, start=START, max_evaluations=MAX_EVALUATIONS, newton_steps=3, banks=None):
     """Find the code of least loss that nulls the bridge.
 
     evaluate(code) returns the signed complex bridge error (for example the TX gain over

@@ -5,14 +5,15 @@ import math
 import numpy as np
 import pytest
 
-from kelbal.coverage import (ARRAY_CODES, CHECK_DB, CHECK_DEG, OMEGA, PORTS, ArrayTable, Composition, CompositionError,
-                             FrontEndPorts, antenna_set, check_agreement, check_codes, circle, fraction_reaching,
-                             gain_differences, map_grid, reflection)
-from kelbal.trim import Code
+from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, CAPACITORS, CHECK_DB, CHECK_DEG, OMEGA, PORTS, TABULATED,
+                             ArrayTable, Composition, CompositionError, FrontEndPorts, antenna_set, check_agreement,
+                             check_codes, circle, fraction_reaching, gain_differences, map_grid, reflection)
+from kelbal.trim import SIZES, Code
 
 # Front end nodes; board ground is left out as the reference
 NODES = ("tx", "ant", "bal", "vdd", "vss", "antw", "outp", "outn", "lna")
-BITS = {"rbal": 9, "cbal": 5, "cant": 5}
+BITS = {"rbal": 11, "cbal": 5, "cbal_range": 2, "cant": 5, "cant_range": 3}
+UNIT_F = {"cbal": 8e-15, "cbal_range": 160e-15, "cant": 20e-15, "cant_range": 240e-15}
 
 
 class Network:
@@ -92,11 +93,13 @@ def array_elements(network, name, value, node, vdd, vss):
         network.branch(node, vss, 1 / 110)
     for bit, point in enumerate(inner):
         closed = (value >> bit) & 1
+        # Switches scale with the bit's capacitance against a fine C_BAL unit
+        width = 2 ** bit * (UNIT_F[name] / UNIT_F["cbal"] if name in UNIT_F else 1)
         if name == "rbal":
             network.branch(node, point, 2 ** bit / 64e3)
         else:
-            network.branch(node, point, capacitor(2 ** bit * (8e-15 if name == "cbal" else 20e-15)))
-        switch = 1 / (2300 / 2 ** bit) if closed else capacitor(2 ** bit * 1.3e-15)
+            network.branch(node, point, capacitor(2 ** bit * UNIT_F[name]))
+        switch = 1 / (2300 / width) if closed else capacitor(width * 1.3e-15)
         network.branch(point, vss, switch)
         network.branch(point, vdd, capacitor(0.5e-15 * (1 + closed)))
         network.transconductance(vdd, vss, point, vss, 1e-4 * (1 + closed))
@@ -113,7 +116,7 @@ def direct_gains(code, z_antenna):
         nodes = list(NODES)
         network = Network(nodes + [f"{name}{bit}" for name in BITS for bit in range(BITS[name])])
         front_end(network, tx_drive)
-        for name, node in (("rbal", "bal"), ("cbal", "bal"), ("cant", "ant")):
+        for name, node in ARRAY_NODES.items():
             array_elements(network, name, getattr(code, ARRAY_CODES[name]), node, "vdd", "vss")
         network.branch("antw", None, 1 / z_antenna)
         network.inject("antw", source / z_antenna)
@@ -158,7 +161,7 @@ def two_port(name, value):
     return table
 
 
-def composition(tabulated=("cbal", "cant")):
+def composition(tabulated=TABULATED):
     print("composing the synthetic network from its ports and arrays")
     ports = FrontEndPorts.from_runs(*port_runs())
     arrays = {}
@@ -171,7 +174,7 @@ def composition(tabulated=("cbal", "cant")):
     return Composition(ports, arrays, "synthetic")
 
 
-CODES = [Code(0, 0, 0), Code(256, 8, 16), Code(511, 31, 31), Code(137, 3, 29)]
+CODES = [Code(0, 0, 0), Code(256, 8, 16), Code(2047, 31, 31, 3, 7), Code(137, 3, 29, 2, 5), Code(1500, 20, 4, 1, 2)]
 ANTENNAS = [50.0, 25.7 + 7.4j, 89.8 + 25.8j, 32.5 - 22.5j, 20.0 - 60.0j]
 
 
@@ -187,7 +190,7 @@ def test_composition_matches_direct_solve(code, z_antenna):
 def test_bit_sum_misses_coupled_bits():
     # Coupled inner nodes make the sum of single-bit changes wrong, which is why the
     # capacitor arrays are tabulated at every code
-    code = Code(300, 31, 31)
+    code = Code(300, 31, 31, 3, 7)
     summed = composition(tabulated=()).gains(code, 50.0)
     direct = direct_gains(code, 50.0)
     print(f"bit sum {summed[0]:.4g}, direct {direct[0]:.4g}")
@@ -195,8 +198,8 @@ def test_bit_sum_misses_coupled_bits():
 
 
 def test_bit_sum_exact_for_uncoupled_bits():
-    table = ArrayTable("rbal", two_port("rbal", 0), closed=[two_port("rbal", 1 << bit) for bit in range(9)])
-    for value in (1, 170, 333, 511):
+    table = ArrayTable("rbal", two_port("rbal", 0), closed=[two_port("rbal", 1 << bit) for bit in range(11)])
+    for value in (1, 170, 333, 511, 1365, 2047):
         assert np.allclose(table.admittance(value), two_port("rbal", value), rtol=1e-12)
 
 
@@ -225,12 +228,18 @@ def test_trim_reaches_a_null_on_the_composition():
     assert result.evaluations <= 80
 
 
-def test_bal_capacitance_from_the_table():
+def test_banks_from_the_tables():
     composed = composition()
-    values = [composed.bal_capacitance(code) for code in range(32)]
-    print(f"C_BAL table from {values[0] * 1e15:.1f} to {values[-1] * 1e15:.1f} fF")
-    assert values[-1] > values[0]
-    assert values[5] == pytest.approx(composed.arrays["cbal"].admittance(5)[0, 0].imag / OMEGA)
+    banks = composed.banks()
+    for name in CAPACITORS:
+        code = ARRAY_CODES[name]
+        values = [banks.capacitance(code, value) for value in range(SIZES[code])]
+        print(f"{name} table from {values[0] * 1e15:.1f} to {values[-1] * 1e15:.1f} fF")
+        assert values[-1] > values[0]
+        for value in range(SIZES[code]):
+            assert banks.admittance[code][value] == composed.arrays[name].admittance(value)[0, 0]
+    assert banks.bal_capacitance(Code(0, 5, 0, 2, 0)) == pytest.approx(
+        (composed.arrays["cbal"].admittance(5)[0, 0] + composed.arrays["cbal_range"].admittance(2)[0, 0]).imag / OMEGA)
 
 
 def test_check_antennas_hold_fifty_ohm():
@@ -273,6 +282,8 @@ def test_tables_checked():
         ArrayTable("cant", np.eye(2))
     with pytest.raises(CompositionError):
         ArrayTable("cant", np.eye(2), codes=[np.eye(2) * 2] * 32)
+    with pytest.raises(CompositionError):
+        ArrayTable("cbal_range", np.eye(2), codes=[np.eye(2)] * 3)
     with pytest.raises(CompositionError):
         FrontEndPorts(np.eye(3), np.ones(4), 1.0, np.ones(4))
     with pytest.raises(CompositionError):
@@ -371,3 +382,51 @@ def test_plot_coverage(tmp_path):
     # A folder holding another corner's composition is refused
     with pytest.raises(CompositionError):
         plot_coverage({"tt": folders["ff_hot"]}, path, grid)
+
+
+def subcircuit_ports(name):
+    """Ports of a subcircuit in spice/, continuation lines joined."""
+    from kelbal.bench.frontend import ROOT
+
+    lines = (ROOT / "spice" / f"{name}.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_array_states_cover_every_code():
+    from kelbal.bench.trim import array_states
+
+    states = array_states()
+    print(f"{len(states)} states for {', '.join(ARRAY_NODES)}")
+    for name in TABULATED:
+        assert [state[name] for state in states[:2 ** BITS[name]]] == list(range(2 ** BITS[name]))
+    assert [state["rbal"] for state in states[:12]] == [0] + [1 << bit for bit in range(11)]
+    banks = array_states(CAPACITORS)
+    assert len(banks) == 32
+    assert all(set(state) == set(CAPACITORS) for state in banks)
+
+
+def test_array_deck_follows_each_subcircuit():
+    from kelbal.bench.trim import array_deck
+
+    levels = {"ant": 0.0, "bal": 0.0, "vdd": 1.8}
+    text = array_deck("header.spice", "cells.spice", levels)
+    for name, node in ARRAY_NODES.items():
+        instance = next(line for line in text.splitlines() if line.startswith(f"X{name} "))
+        pins = instance.split()[1:-1]
+        print(f"{name}: {' '.join(pins)}")
+        assert instance.split()[-1] == name
+        ports = subcircuit_ports(name)
+        assert len(pins) == len(ports)
+        assert pins[3:] == ports[3:]
+
+
+def test_port_stub_follows_balance_core():
+    from kelbal.bench.coverage import stub
+
+    assert stub()[0].split()[2:] == subcircuit_ports("balance_core")

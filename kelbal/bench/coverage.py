@@ -10,13 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from kelbal.bench.frontend import ROOT, FrontEnd, cpu_seconds, deck, enable_sources, environment, log
-from kelbal.bench.trim import START, trim
-from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, BONDWIRE_H, FILE_NAME, FREQUENCY, OMEGA, PORTS, TABULATED,
-                             ArrayTable, Composition, CompositionError, FrontEndPorts, antenna_set, bits,
-                             check_agreement, check_codes, fraction_reaching)
+from kelbal.bench.frontend import CODE_PINS, ROOT, FrontEnd, cpu_seconds, deck, enable_sources, environment, log
+from kelbal.bench.trim import START, ac, array_tables, trim
+from kelbal.coverage import (BONDWIRE_H, FILE_NAME, FREQUENCY, OMEGA, PORTS, Composition, CompositionError,
+                             FrontEndPorts, antenna_set, check_agreement, check_codes, fraction_reaching)
 from kelbal.ngspice import Shared, SimulationError
-from kelbal.trim import Code, SearchError
+from kelbal.trim import FIELDS, Code, SearchError
 
 CHECK_CORNERS = ("tt", "ff_hot")
 
@@ -31,116 +30,14 @@ PORT_SOURCES = {"ant": "@i.xdut.xcore.iant[acmag]", "bal": "@i.xdut.xcore.ibal[a
                 "vdd": "@i.xdut.xcore.ivdd[acmag]", "antenna": "@iantenna[acmag]"}
 PORT_NODES = {"ant": ("ant", "vss"), "bal": ("xdut.bal", "vss"), "vdd": ("vdd", "vss"), "antenna": ("antw", None)}
 
-# An open bit's gate within this share of vdd of vss, a closed one's of vdd
-GATE_TOLERANCE = 0.1
-
 # Operating point of the front end: the chip supply near vdd, and the LNA on
 SUPPLY_TOLERANCE = 0.02
 ACTIVE_CURRENT = 1e-3
 
 
-def check_frequency(spice):
-    frequency = spice.vector("frequency").real
-    if len(frequency) != 1 or abs(frequency[0] - FREQUENCY) > 1:
-        raise SimulationError(f"AC ran at {frequency}, not at {FREQUENCY}")
-
-
-def ac(spice):
-    spice.command("destroy all")
-    spice.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
-    check_frequency(spice)
-
-
-# Arrays as two-ports
-def code_pins(name):
-    return [f"{ARRAY_CODES[name]}{bit}" for bit in range(bits(name))]
-
-
-def array_deck(header, netlist, levels):
-    """Each array on its own port and supply at the chip's levels, its code pins following that supply or vss."""
-    lines = ["kelbal balance arrays as two-ports", f".include {header}", f".include {netlist}"]
-    for name, node in ARRAY_NODES.items():
-        pins = code_pins(name)
-        lines += [f"* {name}",
-                  f"Vport_{name} port_{name} 0 dc {levels[node]:.9g} ac 0",
-                  f"Vvdd_{name} vdd_{name} 0 dc {levels['vdd']:.9g} ac 0",
-                  f"X{name} port_{name} 0 vdd_{name} {' '.join(pins)} {name}"]
-        # A code pin is its supply times a gain of 0 (open) or 1 (closed)
-        lines += [f"E{pin} {pin} 0 vdd_{name} 0 0" for pin in pins]
-    return "\n".join(lines) + "\n"
-
-
-def array_states():
-    """Codes of the array runs: C_BAL and C_ANT at every code, R_BAL open and with each bit closed alone."""
-    count = max(2 ** bits(name) for name in TABULATED)
-    states = []
-    for index in range(count):
-        state = {name: index for name in TABULATED}
-        state["rbal"] = 1 << (index - 1) if 1 <= index <= bits("rbal") else 0
-        states.append(state)
-    return states
-
-
-def set_codes(spice, old, new):
-    for name in ARRAY_NODES:
-        for bit, pin in enumerate(code_pins(name)):
-            level = (new[name] >> bit) & 1
-            if old is None or level != (old[name] >> bit) & 1:
-                spice.command(f"alter e{pin} gain={level}")
-
-
-def check_gates(spice, vdd, state):
-    """Every switch gate at vdd where its bit is closed and at vss where it is open."""
-    for name in ARRAY_NODES:
-        for bit in range(bits(name)):
-            level = spice.vector(f"x{name}.gate{bit}").real[0]
-            expected = vdd * ((state[name] >> bit) & 1)
-            if abs(level - expected) > GATE_TOLERANCE * vdd:
-                raise SimulationError(f"{name} gate {bit} at {level:.3f} V at code {state[name]}")
-
-
-def array_tables(spice, header, netlist, levels):
-    """Admittance tables of the three arrays from one deck, its codes altered between runs."""
-    spice.load(array_deck(header, netlist, levels))
-    states = array_states()
-    readings = []
-    previous = None
-    for state in states:
-        set_codes(spice, previous, state)
-        previous = state
-
-        # Operating point at this code
-        spice.command("destroy all")
-        spice.command("op")
-        check_gates(spice, levels["vdd"], state)
-
-        # Port drive, then supply drive, on every array at once
-        columns = {}
-        for drive, other in (("port", "vdd"), ("vdd", "port")):
-            for name in ARRAY_NODES:
-                spice.command(f"alter v{drive}_{name} acmag=1")
-                spice.command(f"alter v{other}_{name} acmag=0")
-            ac(spice)
-            for name in ARRAY_NODES:
-                columns.setdefault(name, []).append(
-                    [-spice.vector(f"v{reading}_{name}#branch")[0] for reading in ("port", "vdd")])
-        readings.append({name: np.array(pair).T for name, pair in columns.items()})
-    log(f"arrays at {len(states)} codes")
-
-    tables = {}
-    for name in ARRAY_NODES:
-        if name in TABULATED:
-            tables[name] = ArrayTable(name, readings[0][name], codes=[reading[name] for reading in readings])
-        else:
-            tables[name] = ArrayTable(name, readings[0][name],
-                                      closed=[readings[1 + bit][name] for bit in range(bits(name))])
-    return tables
-
-
 # Front end with ports in place of the arrays
 def stub():
-    pins = " ".join(pin for name in ARRAY_NODES for pin in code_pins(name))
-    return [".subckt balance_core ant bal vss vdd " + pins,
+    return [".subckt balance_core ant bal vss vdd " + " ".join(CODE_PINS),
             "Iant vss ant dc 0 ac 0",
             "Ibal vss bal dc 0 ac 0",
             "Ivdd vss vdd dc 0 ac 0",
@@ -250,10 +147,15 @@ def check_antennas(composition, trims, center):
     return chosen
 
 
-def transistor_check(composition, chosen, folder):
-    """Transistor trims in a child process, then the gains composed at the same codes."""
-    request = [{"label": need["label"], "z": [need["z"].real, need["z"].imag],
-                "start": [need["code"].rb, need["code"].cb, need["code"].ca]} for need in chosen]
+def fields(code):
+    return [getattr(code, name) for name in FIELDS]
+
+
+def transistor_check(composition, composition_path, chosen, folder):
+    """Transistor trims in a child process on the composition's bank tables, then the gains composed at their codes."""
+    request = {"composition": str(composition_path),
+               "antennas": [{"label": need["label"], "z": [need["z"].real, need["z"].imag],
+                             "start": fields(need["code"])} for need in chosen]}
     folder.mkdir(parents=True, exist_ok=True)
     request_path, result_path = folder / "request.json", folder / "result.json"
     request_path.write_text(json.dumps(request, indent=1) + "\n")
@@ -303,7 +205,7 @@ def main():
 
         agreement = None
         if corner in CHECK_CORNERS:
-            agreement = transistor_check(composition, check_antennas(composition, trims, center),
+            agreement = transistor_check(composition, folder / FILE_NAME, check_antennas(composition, trims, center),
                                          folder / "transistors")
         else:
             log(f"no transistor check at {corner or 'this corner'}, only at {' and '.join(CHECK_CORNERS)}")
@@ -332,25 +234,27 @@ def transistors(request_path, result_path):
     settings = environment()
     vdd = float(settings["SIGNOFF_VDD"])
     request = json.loads(Path(request_path).read_text())
+    banks = Composition.read(request["composition"]).banks()
+    antennas = request["antennas"]
     folder = Path(result_path).parent
-    start = Code(*request[0]["start"])
+    start = Code(*antennas[0]["start"])
     front_end = FrontEnd(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder, vdd, start)
     results = []
-    for entry in request:
+    for entry in antennas:
         z = complex(*entry["z"])
         front_end.spice.command(f"alter rant = {z.real:.9g}")
         front_end.spice.command(f"alter lant = {BONDWIRE_H + z.imag / OMEGA:.9g}")
         log(f"transistor trim at {entry['label']} ({z:.1f} ohm)")
-        result = trim(front_end, Code(*entry["start"]))
+        result = trim(front_end, Code(*entry["start"]), banks)
         points = []
         for code in check_codes(result.code):
             front_end.set_code(code)
             tx_gain = complex(front_end.ac("vtx", [FREQUENCY])[0][0])
             ant_gain = complex(front_end.ac("vant", [FREQUENCY])[0][0])
-            points.append({"code": [code.rb, code.cb, code.ca], "tx": [tx_gain.real, tx_gain.imag],
+            points.append({"code": fields(code), "tx": [tx_gain.real, tx_gain.imag],
                            "ant": [ant_gain.real, ant_gain.imag]})
         isolation = 20 * math.log10(abs(complex(*points[0]["ant"])) / abs(complex(*points[0]["tx"])))
-        results.append({"label": entry["label"], "code": [result.code.rb, result.code.cb, result.code.ca],
+        results.append({"label": entry["label"], "code": fields(result.code),
                         "evaluations": result.evaluations, "out_of_range": list(result.out_of_range),
                         "isolation_db": isolation, "points": points})
     Path(result_path).write_text(json.dumps(results, indent=1) + "\n")
@@ -364,7 +268,7 @@ def entry():
     if args.transistors:
         try:
             transistors(*args.transistors)
-        except (SimulationError, SearchError, OSError, ValueError, KeyError) as exc:
+        except (SimulationError, SearchError, CompositionError, OSError, ValueError, KeyError) as exc:
             log(f"transistor runs failed: {exc}")
             return 1
         return 0

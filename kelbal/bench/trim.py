@@ -8,12 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from kelbal import measure
-from kelbal.bench.frontend import BAND, FREQUENCY, FrontEnd, environment, log, print_code
+from kelbal.bench.frontend import BAND, FREQUENCY, ROOT, FrontEnd, environment, log, print_code
+from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, CAPACITORS, TABULATED, ArrayTable, CompositionError,
+                             banks_from_tables, bits)
 from kelbal.netlist import NetlistError, net_capacitance, read_subcircuits
 from kelbal.ngspice import SimulationError
-from kelbal.trim import Code, SearchError, search
+from kelbal.trim import BANKS, SIZES, START, SearchError, search
 
-START = Code(256, 8, 16)
+# An open bit's gate within this share of vdd of vss, a closed one's of vdd
+GATE_TOLERANCE = 0.1
 
 # Curves for the datasheet, written beside the figures
 CURVE = np.linspace(1.80e9, 2.20e9, 41)
@@ -56,9 +59,147 @@ def write_curves(path, frequencies, isolation, noise_figure):
             handle.write(f"{row[0]:.6e},{row[1]:.3f},{row[2]:.3f}\n")
 
 
-def trim(front_end, start=START):
-    """Find the balance code at 2.0 GHz from start and return it with the search's record."""
+def check_frequency(spice):
+    frequency = spice.vector("frequency").real
+    if len(frequency) != 1 or abs(frequency[0] - FREQUENCY) > 1:
+        raise SimulationError(f"AC ran at {frequency}, not at {FREQUENCY}")
+
+
+def ac(spice):
+    spice.command("destroy all")
+    spice.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
+    check_frequency(spice)
+
+
+# Arrays as two-ports
+def code_pins(name):
+    return [f"{ARRAY_CODES[name]}{bit}" for bit in range(bits(name))]
+
+
+def array_deck(header, netlist, levels, names=tuple(ARRAY_NODES)):
+    """Each array on its own port and supply at the chip's levels, its code pins following that supply or vss."""
+    lines = ["kelbal balance arrays as two-ports", f".include {header}", f".include {netlist}"]
+    for name in names:
+        pins = code_pins(name)
+        lines += [f"* {name}",
+                  f"Vport_{name} port_{name} 0 dc {levels[ARRAY_NODES[name]]:.9g} ac 0",
+                  f"Vvdd_{name} vdd_{name} 0 dc {levels['vdd']:.9g} ac 0",
+                  f"X{name} port_{name} 0 vdd_{name} {' '.join(pins)} {name}"]
+        # A code pin is its supply times a gain of 0 (open) or 1 (closed)
+        lines += [f"E{pin} {pin} 0 vdd_{name} 0 0" for pin in pins]
+    return "\n".join(lines) + "\n"
+
+
+def array_states(names=tuple(ARRAY_NODES)):
+    """Codes of the array runs: tabulated arrays at every code, the others open and with each bit closed alone."""
+    count = max([2 ** bits(name) for name in names if name in TABULATED] + [1 + bits(name) for name in names])
+    states = []
+    for index in range(count):
+        state = {}
+        for name in names:
+            if name in TABULATED:
+                state[name] = index if index < 2 ** bits(name) else 0
+            else:
+                state[name] = 1 << (index - 1) if 1 <= index <= bits(name) else 0
+        states.append(state)
+    return states
+
+
+def set_codes(spice, old, new):
+    for name in new:
+        for bit, pin in enumerate(code_pins(name)):
+            level = (new[name] >> bit) & 1
+            if old is None or level != (old[name] >> bit) & 1:
+                spice.command(f"alter e{pin} gain={level}")
+
+
+def check_gates(spice, vdd, state):
+    """Every switch gate at vdd where its bit is closed and at vss where it is open."""
+    for name, value in state.items():
+        for bit in range(bits(name)):
+            level = spice.vector(f"x{name}.gate{bit}").real[0]
+            expected = vdd * ((value >> bit) & 1)
+            if abs(level - expected) > GATE_TOLERANCE * vdd:
+                raise SimulationError(f"{name} gate {bit} at {level:.3f} V at code {value}")
+
+
+def array_tables(spice, header, netlist, levels, names=tuple(ARRAY_NODES)):
+    """Admittance tables of the arrays from one deck, its codes altered between runs."""
+    spice.load(array_deck(header, netlist, levels, names))
+    states = array_states(names)
+    readings = []
+    previous = None
+    for state in states:
+        set_codes(spice, previous, state)
+        previous = state
+
+        # Operating point at this code
+        spice.command("destroy all")
+        spice.command("op")
+        check_gates(spice, levels["vdd"], state)
+
+        # Port drive, then supply drive, on every array at once
+        columns = {}
+        for drive, other in (("port", "vdd"), ("vdd", "port")):
+            for name in names:
+                spice.command(f"alter v{drive}_{name} acmag=1")
+                spice.command(f"alter v{other}_{name} acmag=0")
+            ac(spice)
+            for name in names:
+                columns.setdefault(name, []).append(
+                    [-spice.vector(f"v{reading}_{name}#branch")[0] for reading in ("port", "vdd")])
+        readings.append({name: np.array(pair).T for name, pair in columns.items()})
+    log(f"arrays at {len(states)} codes")
+
+    tables = {}
+    for name in names:
+        if name in TABULATED:
+            tables[name] = ArrayTable(name, readings[0][name],
+                                      codes=[reading[name] for reading in readings[:2 ** bits(name)]])
+        else:
+            tables[name] = ArrayTable(name, readings[0][name],
+                                      closed=[readings[1 + bit][name] for bit in range(bits(name))])
+    return tables
+
+
+def front_end_levels(front_end):
+    """DC levels of ANT, BAL and the supply against chip vss in the front end at its code."""
+    spice = front_end.spice
+    spice.command("destroy all")
+    spice.command("op")
+    vss = spice.vector("vss").real[0]
+    nodes = {"ant": "ant", "bal": "xdut.bal", "vdd": "vdd"}
+    return {port: spice.vector(node).real[0] - vss for port, node in nodes.items()}
+
+
+def measure_banks(front_end, header, netlist):
+    """The capacitor banks' tables at this corner, each bank alone at the front end's levels."""
+    levels = front_end_levels(front_end)
+    try:
+        tables = array_tables(front_end.spice, header, netlist, levels, CAPACITORS)
+        banks = banks_from_tables(tables)
+    except (CompositionError, SearchError) as error:
+        raise SimulationError(f"unusable bank tables ({error})") from error
+    # Dropping the banks' circuit makes the front end the current circuit again
+    front_end.spice.command("remcirc")
+    log("bank spans at this corner: " + ", ".join(
+        f"{name} {(banks.capacitance(name, SIZES[name] - 1) - banks.capacitance(name, 0)) * 1e15:.1f} fF"
+        for name in BANKS))
+    return banks
+
+
+def trim(front_end, start=START, banks=None):
+    """Find the balance code at 2.0 GHz from start and return it with the search's record.
+
+    banks holds the capacitor banks' tables at the corner. Without them, the banks are
+    run alone at every code first, from the corner's header and netlist.
+    """
     front_end.set_code(start)
+    if banks is None:
+        # The front end has moved into its own folder, so the paths are taken from the project's root
+        settings = environment()
+        header, netlist = (Path(settings[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        banks = measure_banks(front_end, ROOT / header, ROOT / netlist)
     ant_gain, _ = front_end.ac("vant", [FREQUENCY])
     ant_gain = complex(ant_gain[0])
     log(f"ANT gain at the start code {front_end.code}: {20 * math.log10(abs(ant_gain)):.2f} dB")
@@ -68,7 +209,7 @@ def trim(front_end, start=START):
         log(f"  {code}: isolation {-20 * math.log10(abs(error) + 1e-30):.2f} dB")
         return error
 
-    return search(evaluate, start=start)
+    return search(evaluate, start=start, banks=banks)
 
 
 def main():
