@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,7 @@ from kelbal.bench import frontend  # noqa: E402
 from kelbal.bench.coverage import array_tables  # noqa: E402
 from kelbal.bench.trim import START, insertion_loss_db, isolation_db, trim  # noqa: E402
 from kelbal.ngspice import SimulationError  # noqa: E402
-from kelbal.trim import SIZES, Code, SearchError  # noqa: E402
+from kelbal.trim import FIELDS, SIZES, SearchError  # noqa: E402
 
 FOLDER = ROOT / "build" / "loss"
 PAGE = ROOT / "doc" / "loss_coefficient.rst"
@@ -61,7 +62,7 @@ def measure_point(front_end, code):
     front_end.set_code(code)
     ant_gain, _ = front_end.ac("vant", [frontend.FREQUENCY])
     tx_gain, antenna = front_end.ac("vtx", [frontend.FREQUENCY])
-    return {"code": [code.rb, code.cb, code.ca], "iso_db": float(isolation_db(ant_gain, tx_gain)[0]),
+    return {"code": [getattr(code, name) for name in FIELDS], "iso_db": float(isolation_db(ant_gain, tx_gain)[0]),
             "il_db": insertion_loss_db(antenna[0])}
 
 
@@ -70,7 +71,7 @@ def retouch(front_end, code, ant_gain, log):
     errors = {}
 
     def error(rb, ca):
-        candidate = Code(rb, code.cb, ca)
+        candidate = replace(code, rb=rb, ca=ca)
         if candidate not in errors:
             errors[candidate] = front_end.bridge_error(candidate, ant_gain)
             log(f"  {candidate}: isolation {-20 * math.log10(abs(errors[candidate]) + 1e-30):.2f} dB")
@@ -139,7 +140,7 @@ def bench(mim, line):
             ant_gain = complex(front_end.ac("vant", [frontend.FREQUENCY])[0][0])
             record["line"] = []
             for point in range(1, LINE_POINTS + 1):
-                code = Code(result.code.rb, result.code.cb + point * LINE_STEP[0], result.code.ca + point * LINE_STEP[1])
+                code = replace(result.code, cb=result.code.cb + point * LINE_STEP[0], ca=result.code.ca + point * LINE_STEP[1])
                 log(f"line point {point} from {result.code}")
                 code = retouch(front_end, code, ant_gain, log)
                 record["line"].append(measure_point(front_end, code))

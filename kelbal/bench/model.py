@@ -211,8 +211,8 @@ def write_records(target, corner, header, netlist, vdd, code, history, cards, fo
     """Sweep of the model at the code, and at the map corner the code map and the search's path."""
     target = Path(target)
     records.write_csv(target / "code.csv", list(FIELDS), [[getattr(code, name) for name in FIELDS]])
-    records.write_csv(target / "search.csv", ["rb", "cb", "ca", "isolation_db"],
-                      [[step.rb, step.cb, step.ca, f"{-20 * math.log10(abs(error) + 1e-30):.3f}"]
+    records.write_csv(target / "search.csv", list(FIELDS) + ["isolation_db"],
+                      [[getattr(step, name) for name in FIELDS] + [f"{-20 * math.log10(abs(error) + 1e-30):.3f}"]
                        for step, error in history])
 
     log("records: model sweep")
