@@ -164,20 +164,30 @@ use, and again when the antenna changes. The search that Kelbal uses works on th
 bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 2.0 GHz, which is close to linear in the R_BAL conductance and the two capacitances:
 
-1. Measure the antenna gain once at a start code (R_BAL 256, C_BAL 8, C_ANT 16).
-2. Probe each array a few codes away, and take Newton steps on the signed error, aimed
-   at the lowest C_BAL code that keeps C_ANT at least 2 LSB inside its range.
-3. Try the lattice codes predicted to reach 55 dB, least C_BAL first.
-4. Take the least C_BAL at which a tried code reaches 55 dB, and search R_BAL and C_ANT
-   within 2 LSB and C_BAL up to 2 LSB above it. The deepest code found there is the
-   result.
+1. Measure the capacitor banks alone at every code (fine C_BAL and C_ANT, coarse C_BAL
+   and C_ANT), which gives their capacitance tables at the corner.
+2. Measure the antenna gain once at a start code (R_BAL 600, fine C_BAL 8, fine C_ANT
+   16, both coarse banks at 0).
+3. Probe each fine array a few codes away, and take Newton steps on the signed error,
+   aimed at the lowest C_BAL that keeps the fine C_ANT at least 2 LSB inside its range.
+   The coarse codes follow from that linear null through the tables: the lowest coarse
+   code whose fine code then lands 2 LSB inside its range.
+4. Try the lattice codes predicted to reach 55 dB, least capacitance at BAL (fine and
+   coarse together) first.
+5. Take the least capacitance at BAL at which a tried code reaches 55 dB, and search
+   R_BAL and the fine C_ANT within 2 LSB and the fine C_BAL up to 2 LSB above it. The
+   deepest code found there is the result.
 
 Only C_ANT - k C_BAL is set by the antenna, so several codes null the bridge, and each
 step of C_BAL up with k times as much at C_ANT puts more capacitance on both coil ends
 and costs insertion loss. The search therefore keeps the least capacitance at BAL that
 still gives 55 dB, the stretch isolation plus 10 dB for drift until the next trim. Where
 no code reaches 55 dB, a search of two codes on each array around the best code
-finishes, and the deepest code is returned.
+finishes, and the deepest code is returned. A coarse step is smaller than the fine span
+beside it, so a code that combines the two is not monotonic: where a fine code ends
+within 2 LSB of its end, the neighbouring coarse code is searched as well, and a null is
+called out of range only beyond the ends of the whole coarse and fine range. For the
+50 ohm antenna both coarse banks stay at code 0.
 
 It stops after at most 80 evaluations and always returns a code. Where that code
 sits at the end of an array and the null lies beyond that end, the search also says so,
