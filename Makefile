@@ -55,26 +55,29 @@ $(MODEL_DIR)/%.osdi: va/%.va va/tabulated.vams
 	openvaf -I va $< -o $@
 
 # Balance core GDS, one file for each array and one for the core
-LAYOUT_GDS := $(addprefix $(LAYOUT_DIR)/,rbal.gds cbal.gds cant.gds balance_core.gds)
+ARRAYS := rbal cbal cbal_range cant cant_range
+LAYOUT_GDS := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(ARRAYS)) balance_core.gds)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/balance_core.py spice/rbal.spice spice/cbal.spice spice/cant.spice
+$(LAYOUT_GDS) &: layout/balance_core.py $(addprefix spice/,$(addsuffix .spice,$(ARRAYS)))
 	python3 layout/balance_core.py $(LAYOUT_DIR)
 
 # Array netlists with Magic's parallel fingers merged, which the configurations simulate
 MERGED_DIR := build/merged
-ARRAYS := rbal cbal cant
-MERGED := $(addprefix $(MERGED_DIR)/,$(addsuffix .spice,$(ARRAYS)))
+MERGED := $(addprefix $(MERGED_DIR)/,$(addsuffix .spice,$(ARRAYS) balance_core))
 
 merged: $(MERGED)
 
 # Extract with merged set empty, because the configuration names the merged netlist, and signoff would
 # otherwise read that file in place of Magic's. signoff run matches the merged netlists against the
 # schematics and Magic's capacitance.
-$(MERGED) &: $(LAYOUT_GDS) $(addprefix spice/,$(addsuffix .spice,$(ARRAYS))) signoff/kelbal.toml kelbal/merge.py
+$(MERGED) &: $(LAYOUT_GDS) $(addprefix spice/,$(addsuffix .spice,$(ARRAYS) balance_core)) signoff/kelbal.toml \
+		signoff/balance_core.toml kelbal/merge.py
 	signoff extract -D merged= --to $(MERGED_DIR)/magic signoff/kelbal.toml $(ARRAYS)
-	for cell in $(ARRAYS); do python3 -m kelbal.merge $(MERGED_DIR)/magic/$$cell.spice $(MERGED_DIR)/$$cell.spice || exit 1; done
+	signoff extract -D merged= --to $(MERGED_DIR)/magic signoff/balance_core.toml balance_core
+	for cell in $(ARRAYS) balance_core; do \
+		python3 -m kelbal.merge $(MERGED_DIR)/magic/$$cell.spice $(MERGED_DIR)/$$cell.spice || exit 1; done
 
 # Python tests
 test: all
@@ -83,7 +86,8 @@ test: all
 # Build, test and sign off
 check: test signoff
 
-CONFIGS := signoff/rbal.toml signoff/cbal.toml signoff/cant.toml signoff/kelbal.toml
+CONFIGS := signoff/rbal.toml signoff/cbal.toml signoff/cbal_range.toml signoff/cant.toml signoff/cant_range.toml \
+	signoff/balance_core.toml signoff/kelbal.toml
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -191,13 +191,15 @@ class Mos:
 
 
 HEAD = 2.08
+POLY_RESISTOR_SPACE = 0.48
 
 
 def resistor(cell, x_centre, y0, width, length, foot="full"):
     """res_high_po standing on its lower head at y0; returns the two head metal boxes.
 
     A "short" foot keeps the lower head's metal 1 to one row of contacts at its end,
-    and a "bare" one stops on li, which takes capacitance off a switch drain.
+    and a "bare" one stops on li, which takes capacitance off a switch drain. A "stub"
+    foot carries the li down past the poly to one contact on a drain bar at y0 - 0.3.
     """
     left, right = snap(x_centre - width / 2), snap(x_centre + width / 2)
     y0 = snap(y0)
@@ -223,9 +225,12 @@ def resistor(cell, x_centre, y0, width, length, foot="full"):
         else:
             li = (left, low - 0.08, right, high)
             m1 = (left + inset, low - 0.05, right - inset, high - 0.05)
+        if inner == body_low and foot == "stub":
+            li = (left, low - 0.45, right, high + 0.08)
+            rect(cell, "mcon", x_centre - 0.085, low - 0.385, x_centre + 0.085, low - 0.215)
         rect(cell, "li", *li)
         heads.append(tuple(snap(value) for value in m1))
-        if inner == body_low and foot == "bare":
+        if inner == body_low and foot in ("bare", "stub"):
             continue
         rect(cell, "m1", *m1)
         cuts(cell, "mcon", m1[0], m1[1], m1[2], m1[3], 0.17, MCON_PITCH, 0.06)
@@ -404,7 +409,7 @@ def tap_column(cell, x, y0, y1):
 def build_rbal(library, spice):
     devices = spice_devices(spice, "rbal")
     cell = library.new_cell("rbal")
-    bits = range(9)
+    bits = range(sum(1 for key in devices if key.startswith("XS")))
     gn_widths = [finger_width(devices[f"XGn{bit}"][2]) for bit in bits]
     nmos_high = snap(NMOS_LOW + max(gn_widths + [0.42]))
     strap_y = snap(nmos_high + 0.35)
@@ -442,11 +447,17 @@ def build_rbal(library, spice):
     top_heads = [high_head for _, high_head in heads]
     x = snap(x + TAP_WIDTH + CLEAR)
 
-    # Place the bits, the long resistors last
-    for bit in reversed(bits):
+    # Place the bits, the long resistors last and the narrow many-unit bits, which carry
+    # the most current, at the right end where BAL leaves the array. Narrow units stand at
+    # the least poly resistor spacing, which shortens their drain bar and the BAL bus.
+    def narrow(bit):
+        return len(units[bit]) > 1 and units[bit][0]["w"] < 0.5
+
+    order = [bit for bit in reversed(bits) if not narrow(bit)] + [bit for bit in bits if narrow(bit)]
+    for bit in order:
         unit = units[bit][0]
         count = len(units[bit])
-        unit_pitch = snap(unit["w"] + 0.7)
+        unit_pitch = snap(unit["w"] + (POLY_RESISTOR_SPACE if narrow(bit) else 0.7))
         span = (count - 1) * unit_pitch + unit["w"]
         switch_parameters = devices[f"XS{bit}"][2]
         fingers = int(switch_parameters.get("nf", 1))
@@ -460,6 +471,7 @@ def build_rbal(library, spice):
 
         # Put a switch with one drain column right under its resistor, to join them on li
         bare = fingers <= 2
+        stub = narrow(bit)
         if bare:
             offset = SD / 2 + switch_parameters["l"] + SD - switch_span / 2
             switch = Switch(cell, xc - offset, y0, switch_parameters, bare=True)
@@ -469,12 +481,18 @@ def build_rbal(library, spice):
         # Stand the bit's equal units side by side over its switch
         low_heads = []
         for index in range(count):
+            foot = "bare" if bare else "stub" if stub else "short"
             low_head, high_head = resistor(cell, xc - span / 2 + unit["w"] / 2 + index * unit_pitch, low,
-                                           unit["w"], unit["l"], foot="bare" if bare else "short")
+                                           unit["w"], unit["l"], foot=foot)
             low_heads.append(low_head)
             top_heads.append(high_head)
         if bare:
             rect(cell, "li", xc - 0.085, switch.mos.li_high - 0.1, xc + 0.085, low + 0.1)
+        elif stub:
+            switch.drain_bar(cell, xc - span / 2, xc + span / 2)
+
+            # Fill the implant between the units, whose gaps would be under its spacing rule
+            rect(cell, "psdm", xc - span / 2 - 0.11, low - 0.11, xc + span / 2 + 0.11, top + 0.11)
         else:
             left, right = low_heads[0][0], low_heads[-1][2]
             switch.drain_bar(cell, left, right)
@@ -562,6 +580,25 @@ def centroid_order(rows, columns, counts):
     return grid
 
 
+def mim_unit(cell, x, y, size):
+    """MIM unit with its top plate on metal 4 and a bottom plate contact below; returns the contact."""
+    rect(cell, "capm", x, y, x + size, y + size)
+    rect(cell, "m3", x - 0.14, y - 0.84, x + size + 0.14, y + size + 0.14)
+    via3_array(cell, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    rect(cell, "m4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    contact = (snap(x + size / 2 - 0.3), snap(y - 0.49))
+    via2(cell, *contact)
+    via1(cell, *contact)
+    return contact
+
+
+def tie_dummy(cell, x, y, size):
+    """Join a dummy unit's top plate to its own bottom plate."""
+    tie_x, tie_y = snap(x + size / 2 + 0.3), snap(y - 0.49)
+    via3(cell, tie_x, tie_y)
+    rect(cell, "m4", tie_x - 0.19, tie_y, tie_x + 0.19, y + 0.3)
+
+
 class MimArray:
     """Unit MIM capacitors in rows and columns with a ring of dummies.
 
@@ -626,16 +663,9 @@ class MimArray:
         size = self.size
         x = snap(self.x0 + column * self.pitch_x)
         y = snap(self.y0 + row * self.pitch_y)
-        rect(cell, "capm", x, y, x + size, y + size)
-        rect(cell, "m3", x - 0.14, y - 0.84, x + size + 0.14, y + size + 0.14)
-        via3_array(cell, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
-        rect(cell, "m4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+        contact_x, contact_y = mim_unit(cell, x, y, size)
 
         # Drop the bottom plate to its track
-        contact_x = snap(x + size / 2 - 0.3)
-        contact_y = snap(y - 0.49)
-        via2(cell, contact_x, contact_y)
-        via1(cell, contact_x, contact_y)
         key = self.key(net)
         track = self.track_y(row, key)
         rect(cell, "m1", contact_x - TRACK_HALF, track, contact_x + TRACK_HALF, contact_y)
@@ -644,9 +674,7 @@ class MimArray:
 
         # Tie the top plate to its stripe, or a dummy's to its own bottom plate
         if net == "dummy":
-            tie_x = snap(x + size / 2 + 0.3)
-            via3(cell, tie_x, contact_y)
-            rect(cell, "m4", tie_x - 0.19, contact_y, tie_x + 0.19, y + 0.3)
+            tie_dummy(cell, x, y, size)
         elif column % 2:
             rect(cell, "m4", x + size - 0.3, y + size / 2 - 0.4, x + size + 1.1, y + size / 2 + 0.4)
         else:
@@ -787,15 +815,176 @@ def build_cbal(library, spice):
 def build_cant(library, spice):
     return build_capacitor_array(library, spice, "cant", "ant", "ca", 3.01, (6, 6), 24)
 
+
+# Coarse banks. Each unit stands over its own slice of its bit's switch, so that the
+# bottom plate drops straight onto the drain bar. A bit's units sit side by side rather
+# than about a common centre, because a drain wire run across the row would add to the
+# open bank at every antenna, while a coarse step error is far inside the span of the
+# fine array that fills it.
+UNIT_GAP = 1.6
+SLICE_CLEAR = 0.75
+
+
+def bank_order(units):
+    """Bit of each position in the row, dummies at both ends."""
+    return ["dummy"] + [bit for bit in sorted(units) for _ in range(units[bit])] + ["dummy"]
+
+
+def build_bank(library, spice, name, rf, code, rf_top):
+    """Coarse bank with its top plates joined on metal 4, reaching up to rf_top."""
+    devices = spice_devices(spice, name)
+    cell = library.new_cell(name)
+    bits = range(sum(1 for key in devices if key.startswith("XS")))
+    units = {bit: int(devices[f"XC{bit}"][2].get("m", 1)) for bit in bits}
+    size = devices["XC0"][2]["w"]
+    if devices["XC0"][2]["l"] != size:
+        raise ValueError(f"{name}: the unit is drawn square, but spice gives w={size} l={devices['XC0'][2]['l']}")
+    pitch = snap(size + UNIT_GAP)
+
+    # Split every switch into one equal slice a unit, so that the slice rows line up
+    slice_shapes = set()
+    for bit in bits:
+        switch = devices[f"XS{bit}"][2]
+        fingers = int(switch.get("nf", 1))
+        if fingers % units[bit]:
+            raise ValueError(f"{name}: switch {bit} has {fingers} fingers for {units[bit]} units")
+        slice_shapes.add((fingers // units[bit], finger_width(switch), switch["l"]))
+    if len(slice_shapes) != 1:
+        raise ValueError(f"{name}: the switch slices differ between bits: {sorted(slice_shapes)}")
+    fingers = slice_shapes.pop()[0]
+    switch = devices["XS0"][2]
+    most = int((pitch - 2 * SLICE_CLEAR - 1.3 - SD) // (switch["l"] + SD))
+    rows_per_slice = -(-fingers // most)
+    width = finger_width(switch)
+
+    # Stack the driver rows, the bias resistors, the slices and the units upward
+    gn_widths = [finger_width(devices[f"XGn{bit}"][2]) for bit in bits]
+    nmos_high = snap(NMOS_LOW + max(gn_widths + [0.42]))
+    strap_y = snap(nmos_high + 0.35)
+    rail_y = (snap(strap_y + 0.45), snap(strap_y + 0.79))
+    rb = devices["XRb0"][2]
+    stack = rows_per_slice * (0.4 + width) + (rows_per_slice - 1) * 2.29 + 1.34
+    lowest = snap(rail_y[1] + 1.3 + 2 * HEAD + rb["l"] + SLICE_CLEAR + stack + 0.49)
+    unit_y = snap(max(lowest, rf_top - 2.3 - size))
+    bar_centre = snap(unit_y - 0.49)
+    rb_top = snap(bar_centre - stack - SLICE_CLEAR)
+    rb_low = snap(rb_top - 2 * HEAD - rb["l"])
+
+    # Place the row
+    columns = [0.0]
+    row_x = snap(TAP_WIDTH + CLEAR)
+    order = bank_order(units)
+    places = [snap(row_x + index * pitch) for index in range(len(order))]
+    columns.append(snap(places[-1] + size + 0.14 + CLEAR))
+    width_cell = snap(columns[-1] + TAP_WIDTH)
+
+    slices = {bit: [] for bit in bits}
+    contacts = []
+    for x, bit in zip(places, order):
+        if bit == "dummy":
+            mim_unit(cell, x, unit_y, size)
+            tie_dummy(cell, x, unit_y, size)
+            contacts.append((x, None))
+            continue
+        contact = mim_unit(cell, x, unit_y, size)
+        parameters = dict(devices[f"XS{bit}"][2], nf=fingers, w=width * fingers)
+        span = switch["l"] * min(fingers, most) + SD * (min(fingers, most) + 1)
+
+        # Centre the slice, then slide it so that a drain column meets the plate contact
+        slice_x = x + size / 2 - span / 2
+        finger_pitch = switch["l"] + SD
+        drain = round((contact[0] - slice_x - SD / 2 - finger_pitch) / (2 * finger_pitch))
+        slice_x = snap(contact[0] - SD / 2 - finger_pitch - 2 * drain * finger_pitch)
+        slices[bit].append(StackedSwitch(cell, slice_x, bar_centre, parameters, most, slice_x - 0.9))
+        contacts.append((x, contact))
+
+    # Tap every slice row across the whole row
+    strips = [(switch_row.mos.y0 - 1.34, switch_row.mos.y0 - 1.0) for switch_row in slices[0][0].rows]
+    for low, high in strips:
+        tap(cell, columns[0], low, columns[-1] + TAP_WIDTH, high)
+
+    # Drop each dummy's plates to the top strip
+    for x, contact in contacts:
+        if contact is None:
+            drop_x = snap(x + size / 2 - 0.3)
+            rect(cell, "m1", drop_x - 0.145, strips[0][1] - 0.1, drop_x + 0.145, unit_y - 0.49)
+
+    # Draw the drivers and bias resistors under their bits
+    for bit in bits:
+        first, last = slices[bit][0], slices[bit][-1]
+        x = snap(first.rows[0].mos.x0 - 1.2)
+        driver = Driver(cell, x, strap_y, devices[f"XDn{bit}"][2], devices[f"XDp{bit}"][2],
+                        devices[f"XGn{bit}"][2], devices[f"XGp{bit}"][2], f"{code}{bit}")
+        driver.tie_sources(cell, rail_y[0] + 0.1)
+
+        # Add the follower on the second inverter's gate bar
+        follower = devices[f"XBf{bit}"][2]
+        bf = Mos(cell, driver.gn.x1 + 0.6, NMOS_LOW, finger_width(follower), follower["l"], 1, "n")
+        rect(cell, "poly", driver.gn.gates[-1], NMOS_LOW - 0.46, bf.gates[0] + follower["l"] / 2, NMOS_LOW - 0.13)
+        bias_x, supply_x = bf.columns
+        bf.strap(cell, supply_x, NTAP[0])
+        bf.strap(cell, bias_x, strap_y + 0.16)
+        via1(cell, bias_x, strap_y)
+        if bias_x + 0.5 > last.drain_x:
+            raise ValueError(f"{name}: the follower of bit {bit} lies right of its bias resistor")
+
+        # Join the slices' gates and drains, then reach the driver
+        for left, right in zip(slices[bit], slices[bit][1:]):
+            rect(cell, "m2", left.pad[0] - 0.16, left.pad[1] - 0.16, right.pad[0] + 0.16, left.pad[1] + 0.16)
+            rect(cell, "m1", left.drain_x, left.top_bar[0], right.rows[0].mos.x0, left.top_bar[1])
+        driver.gate_to(cell, first.pad[0], first.pad[1])
+
+        # Hang the bias resistor under the last slice
+        low_head, high_head = resistor(cell, last.drain_x, rb_low, rb["w"], rb["l"])
+        top_y = snap(high_head[3] - 0.2)
+        bottom_bar = last.rows[-1].bar
+        via1(cell, last.drain_x, top_y)
+        rect(cell, "m2", last.drain_x - 0.16, top_y, last.drain_x + 0.16, (bottom_bar[0] + bottom_bar[1]) / 2)
+        head_y = snap(low_head[1] + 0.2)
+        via1(cell, last.drain_x, head_y)
+        rect(cell, "m2", bias_x - 0.16, strap_y, bias_x + 0.16, head_y + 0.16)
+        rect(cell, "m2", bias_x - 0.16, head_y - 0.16, last.drain_x + 0.16, head_y + 0.16)
+
+    rows(cell, columns[0], width_cell, nmos_high, strap_y)
+    column_top = strips[0][1]
+    for column in columns:
+        tap_column(cell, column, rail_y[0], column_top)
+
+    # Bridge the working units' top plates and raise a tab on the first
+    working = [x for x, contact in contacts if contact is not None]
+    middle = unit_y + size / 2
+    for left, right in zip(working, working[1:]):
+        rect(cell, "m4", left + size - 0.3, middle - 1.0, right + 0.3, middle + 1.0)
+    tab = (snap(working[0] + 0.2), snap(rf_top - 2.0), snap(working[0] + 2.2), snap(rf_top))
+    rect(cell, "m4", tab[0], unit_y + size - 0.3, tab[2], tab[3])
+
+    label(cell, "m4", rf, working[0] + size / 2, middle)
+    label(cell, "m1", "vss", columns[0] + TAP_WIDTH / 2, (rail_y[0] + rail_y[1]) / 2)
+    label(cell, "m1", "vdd", columns[0] + TAP_WIDTH / 2, (NTAP[0] + NTAP[1]) / 2)
+    EDGES[cell.name] = {"width": width_cell, "rail": rail_y, "taps": (columns[0], columns[-1]),
+                        "tap_top": column_top, "rf": tab}
+    return cell
+
+
+def build_cbal_range(library, spice):
+    return build_bank(library, spice, "cbal_range", "bal", "cbr", EDGES["cbal"]["rf"][3])
+
+
+def build_cant_range(library, spice):
+    return build_bank(library, spice, "cant_range", "ant", "car", EDGES["cant"]["rf"][3])
+
+
 # Core
 GAP = 3.0
+CORE_ORDER = ("rbal", "cbal", "cbal_range", "cant", "cant_range")
+STRAP_WIDTH = 1.5
 
 
 def build_core(library, blocks):
-    """The three arrays side by side, with their supplies and BAL joined."""
+    """The five arrays side by side, with their supplies, BAL and ANT joined."""
     cell = library.new_cell("balance_core")
     offsets, x = {}, 0.0
-    for name in ("rbal", "cbal", "cant"):
+    for name in CORE_ORDER:
         offsets[name] = x
         cell.add(gdstk.Reference(blocks[name], (x, 0.0)))
         for text in blocks[name].labels:
@@ -807,20 +996,27 @@ def build_core(library, blocks):
     rect(cell, "m1", 0.0, NTAP[0] - 0.03, width, NTAP[1] + 0.03)
 
     # Join each block's last tap column to the next block's first
-    for left, right in (("rbal", "cbal"), ("cbal", "cant")):
+    for left, right in zip(CORE_ORDER, CORE_ORDER[1:]):
         low = max(EDGES[left]["rail"][0], EDGES[right]["rail"][0])
         start = offsets[left] + EDGES[left]["taps"][1]
         end = offsets[right] + EDGES[right]["taps"][0] + TAP_WIDTH
         rect(cell, "m1", start, low, end, low + 0.28)
 
-    # Carry BAL up to the capacitor bus on metal 4
+    # Carry BAL up to the capacitor bus on a narrow metal 4 strap
     r_bus, c_bus = EDGES["rbal"]["rf"], EDGES["cbal"]["rf"]
-    left = snap(r_bus[2] - 3.0)
-    rect(cell, "m3", left, r_bus[1] + 0.2, r_bus[2], r_bus[3])
-    via2_array(cell, left, r_bus[1] + 0.2, r_bus[2], r_bus[3])
-    via3_array(cell, left, r_bus[1] + 0.2, r_bus[2], r_bus[3])
-    rect(cell, "m4", left, r_bus[1] + 0.2, r_bus[2], c_bus[3])
-    rect(cell, "m4", left, c_bus[1], offsets["cbal"] + c_bus[0] + 0.5, c_bus[3])
+    left = snap(offsets["rbal"] + r_bus[2] - 3.0)
+    right = offsets["rbal"] + r_bus[2]
+    rect(cell, "m3", left, r_bus[1] + 0.2, right, r_bus[3])
+    via2_array(cell, left, r_bus[1] + 0.2, right, r_bus[3])
+    via3_array(cell, left, r_bus[1] + 0.2, right, r_bus[3])
+    rect(cell, "m4", left, r_bus[1] + 0.2, right, r_bus[3])
+    rect(cell, "m4", right - STRAP_WIDTH, r_bus[1] + 0.2, right, c_bus[3])
+    rect(cell, "m4", right - STRAP_WIDTH, c_bus[1], offsets["cbal"] + c_bus[0] + 0.5, c_bus[3])
+
+    # Run each capacitor bus on to its coarse bank's tab
+    for fine, coarse in (("cbal", "cbal_range"), ("cant", "cant_range")):
+        bus, tab = EDGES[fine]["rf"], EDGES[coarse]["rf"]
+        rect(cell, "m4", offsets[fine] + bus[2] - 0.5, bus[1], offsets[coarse] + tab[2], bus[3])
     return cell
 
 
@@ -828,7 +1024,8 @@ def main(argv):
     root = Path(__file__).resolve().parent.parent
     out = Path(argv[1]) if len(argv) > 1 else root / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
-    builders = {"rbal": build_rbal, "cbal": build_cbal, "cant": build_cant}
+    builders = {"rbal": build_rbal, "cbal": build_cbal, "cbal_range": build_cbal_range, "cant": build_cant,
+                "cant_range": build_cant_range}
     core = gdstk.Library(unit=1e-6, precision=1e-9)
     blocks = {}
     for name, builder in builders.items():

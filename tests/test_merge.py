@@ -22,11 +22,18 @@ FREQUENCY = 2e9
 # Largest relative difference in admittance, and in each of its parts, between the two netlists
 TOLERANCE = 1e-3
 
-# Array ports, code pins and codes, as in benches/rbal.sp, cbal.sp and cant.sp
-ARRAYS = {"rbal": ("bal", "rb", 9), "cbal": ("bal", "cb", 5), "cant": ("ant", "ca", 5)}
+# Array ports, code pins and bits, as in the array benches
+ARRAYS = {"rbal": ("bal", "rb", 11), "cbal": ("bal", "cb", 5), "cbal_range": ("bal", "cbr", 2),
+          "cant": ("ant", "ca", 5), "cant_range": ("ant", "car", 3)}
 
 # An open bit's gate within this share of vdd of vss, a closed one's of vdd
 GATE_TOLERANCE = 0.05
+
+# Codes compared, every code up to this many. R_BAL's 2048 codes took nearly four minutes, so
+# it is compared on a sample of this size: code 0, the top code, every bit alone, every bit
+# cleared from the top code, and codes drawn without repeats with a fixed seed.
+MOST_CODES = 512
+SEED = 20260
 
 
 def instances(text):
@@ -143,6 +150,17 @@ def test_command_writes_nothing_on_error(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
+def test_code_sample_covers_every_bit():
+    print(f"merge: R_BAL's codes are sampled to {MOST_CODES}, with both ends and every bit alone and cleared")
+    codes = compared_codes(11)
+    assert len(codes) == len(set(codes)) == MOST_CODES
+    assert codes == sorted(codes) and codes[0] == 0 and codes[-1] == 2047
+    for bit in range(11):
+        assert 1 << bit in codes and 2047 ^ (1 << bit) in codes
+    assert compared_codes(11) == codes
+    assert compared_codes(5) == list(range(32))
+
+
 # Build outputs
 def netlists(array):
     """Magic's netlist and the merged one, as make merged leaves them."""
@@ -198,6 +216,16 @@ def deck(array, magic, merged):
     return "\n".join(lines) + "\n"
 
 
+def compared_codes(bits):
+    """Every code of a small array, or the sample of a large one, in rising order."""
+    top = 2 ** bits - 1
+    if top < MOST_CODES:
+        return list(range(top + 1))
+    chosen = {0, top} | {1 << bit for bit in range(bits)} | {top ^ (1 << bit) for bit in range(bits)}
+    rest = np.random.default_rng(SEED).permutation([code for code in range(top + 1) if code not in chosen])
+    return sorted(chosen | {int(code) for code in rest[:MOST_CODES - len(chosen)]})
+
+
 def sweep(array, folder):
     """Admittance of both versions at every code, from one libngspice with the code sources altered."""
     port, _, bits = ARRAYS[array]
@@ -207,7 +235,8 @@ def sweep(array, folder):
     vdd = CORNERS["tt"]["vdd"]
     admittance = {version: [] for version in ("magic", "merged")}
     previous = None
-    for code in range(2 ** bits):
+    codes = compared_codes(bits)
+    for index, code in enumerate(codes):
 
         # Alter only the code sources that change
         for bit in range(bits):
@@ -231,8 +260,8 @@ def sweep(array, folder):
         for version in admittance:
             current = -spice.vector(f"vport_{version}#branch")[0]
             admittance[version].append(current / spice.vector(f"{port}_{version}")[0])
-        if code % 64 == 63 or code == 2 ** bits - 1:
-            print(f"{array}: {code + 1} codes", flush=True)
+        if index % 64 == 63 or index == len(codes) - 1:
+            print(f"{array}: {index + 1} codes", flush=True)
     np.save(Path(folder) / "magic.npy", np.array(admittance["magic"]))
     np.save(Path(folder) / "merged.npy", np.array(admittance["merged"]))
 
@@ -240,8 +269,9 @@ def sweep(array, folder):
 @pytest.mark.parametrize("array", ARRAYS)
 def test_merged_netlist_gives_the_same_admittance(array, tmp_path):
     netlists(array)
-    codes = 2 ** ARRAYS[array][2]
-    print(f"{array}: {codes} codes at {FREQUENCY / 1e9:.1f} GHz, Magic's netlist against the merged one")
+    codes = compared_codes(ARRAYS[array][2])
+    print(f"{array}: {len(codes)} of {2 ** ARRAYS[array][2]} codes at {FREQUENCY / 1e9:.1f} GHz, "
+          "Magic's netlist against the merged one")
 
     # Run libngspice in a process of its own, since it keeps global state and changes the folder
     environment = {**os.environ, "PYTHONPATH": str(ROOT), "OMP_NUM_THREADS": "1"}
@@ -251,15 +281,16 @@ def test_merged_netlist_gives_the_same_admittance(array, tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     magic = np.load(tmp_path / "magic.npy")
     merged = np.load(tmp_path / "merged.npy")
-    assert magic.shape == merged.shape == (codes,)
+    assert magic.shape == merged.shape == (len(codes),)
 
     differences = {"admittance": np.abs(merged - magic) / np.abs(magic),
                    "conductance": np.abs(merged.real - magic.real) / np.abs(magic.real),
                    "susceptance": np.abs(merged.imag - magic.imag) / np.abs(magic.imag)}
     for name, difference in differences.items():
         worst = int(np.argmax(difference))
-        print(f"{array}: largest {name} difference {difference[worst]:.3g} at code {worst}")
-        assert difference[worst] <= TOLERANCE, f"{array} {name} differs by {difference[worst]:.3g} at code {worst}"
+        code = codes[worst]
+        print(f"{array}: largest {name} difference {difference[worst]:.3g} at code {code}")
+        assert difference[worst] <= TOLERANCE, f"{array} {name} differs by {difference[worst]:.3g} at code {code}"
 
 
 if __name__ == "__main__":
