@@ -20,13 +20,8 @@ Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 .ends kelbal_pads
 
-* Antenna pad shunt
+* Antenna pad and its run to the core, estimated. The coarse C_ANT bank's open
+* residue is the pad's fixed shunt, so no MIM is placed here
 .subckt ant_pad ant vss
-* The coarse C_ANT bank's open residue, about 0.34 pF, took the place of most of the
-* fixed shunt. This MIM holds the rest, so the fine C_ANT code for the 50 ohm antenna
-* stays mid-range with the banks at code 0 and the widened network's new capacitance
-* at BAL (k = 1.5 times as much is needed at ANT)
-XCpad ant vss sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37 m=1 mult=1
-* Pad and its run to the core, estimated
 Cw_ant ant vss 80f
 .ends ant_pad

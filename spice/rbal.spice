@@ -96,26 +96,7 @@ XGn8 gate8 deselect8 vss vss sky130_fd_pr__nfet_01v8 w=6.24 l=0.15 nf=4 ad=0.904
 XGp8 gate8 deselect8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 9, 125 ohm
-XR9_0 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 1 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_1 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 2 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_2 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 3 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_3 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 4 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_4 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 5 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_5 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 6 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_6 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 7 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_7 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 8 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_8 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 9 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_9 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 10 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_10 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 11 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_11 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 12 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_12 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 13 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_13 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 14 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_14 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 15 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_15 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 16 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_16 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 17 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_17 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 18 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_18 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 19 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR9_19 bal drain9 vss sky130_fd_pr__res_high_po w=0.35 l=0.72 $ unit 20 of 20, narrow and short, so the bit hangs 0.1 fF a unit on BAL
+XR9 bal drain9 vss sky130_fd_pr__res_high_po w=5.73 l=0.185 $ one wide unit, whose two heads carry less capacitance than twenty narrow units' forty
 XS9 drain9 gate9 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=10 ad=2.61 as=3.132 pd=20.9 ps=25.08 $ Ron 44 ohm, a third of the bit, so its off-capacitance stays at 12 fF
 XDn9 deselect9 rb9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp9 deselect9 rb9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -123,46 +104,8 @@ XGn9 gate9 deselect9 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 
 XGp9 gate9 deselect9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 10, 62.5 ohm
-XR10_0 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 1 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_1 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 2 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_2 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 3 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_3 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 4 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_4 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 5 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_5 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 6 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_6 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 7 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_7 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 8 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_8 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 9 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_9 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 10 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_10 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 11 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_11 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 12 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_12 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 13 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_13 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 14 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_14 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 15 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_15 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 16 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_16 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 17 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_17 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 18 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_18 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 19 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_19 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 20 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_20 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 21 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_21 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 22 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_22 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 23 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_23 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 24 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_24 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 25 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_25 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 26 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_26 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 27 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_27 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 28 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_28 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 29 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_29 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 30 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_30 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 31 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_31 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 32 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_32 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 33 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_33 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 34 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_34 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 35 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_35 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 36 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_36 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 37 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_37 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 38 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_38 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 39 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
-XR10_39 bal drain10 vss sky130_fd_pr__res_high_po w=0.35 l=0.68 $ unit 40 of 40, narrow and short, so the bit hangs 0.1 fF a unit on BAL
+XR10_0 bal drain10 vss sky130_fd_pr__res_high_po w=5.73 l=0.155 $ unit 1 of 2, wide for the same reason as bit 9's
+XR10_1 bal drain10 vss sky130_fd_pr__res_high_po w=5.73 l=0.155 $ unit 2 of 2, wide for the same reason as bit 9's
 XS10 drain10 gate10 vss vss sky130_fd_pr__nfet_01v8 w=35.1 l=0.15 nf=18 ad=5.09 as=5.655 pd=40.32 ps=44.8 $ Ron 22 ohm, a third of the bit, so its off-capacitance stays at 24 fF
 XDn10 deselect10 rb10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp10 deselect10 rb10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
