@@ -605,3 +605,51 @@ Cause
 Fix
    A 0.08 pF MIM stays at the pad beside the residue. With both banks at code 0 the
    trims on the schematic then take fine C_ANT codes 6 to 14 over the four corners.
+
+Drawn widened core over its capacitance budget
+----------------------------------------------
+
+Symptom
+   The first drawing of the widened core passed DRC and LVS, but the coarse C_BAL
+   bank's open residue read 63 to 71 fF against its 50 fF row, the core carried
+   0.331 to 0.373 pF at BAL with every bit open against 0.30 pF, and the trim on the
+   extraction read tx_loss 3.917 dB at ss_cold and 3.873 dB at ss_hot against the
+   3.85 dB that the widened network must keep. The new capacitance at BAL was 161 fF at
+   ss_cold against the 100 fF budget.
+
+Cause
+   The layout added 37 fF to R_BAL's new bits and 26 fF to the coarse bank over their
+   schematics: 120 heads of the 60 narrow resistor units of bits 9 and 10, their drain
+   bars, and in the bank about 0.4 fF of drain-to-source coupling a switch finger and
+   2.4 fF a MIM bottom plate. The coarse C_ANT residue also came out at 0.47 to 0.54 pF
+   against 0.31 to 0.38 pF on the schematic, so with the 0.08 pF pad MIM the ANT end
+   carried more than the balance needs, and the trim raised C_BAL to code 2 to match.
+
+Fix
+   Bits 9 and 10 are three wide units (w = 5.73 um) in place of 60 narrow ones, which
+   also tracks bits 0 to 8 better over the corners: the carries now overlap, or leave
+   at most 5 LSB, at every corner. The coarse C_BAL switches are narrowed to what the
+   bank's 50 fF row allows as drawn (8 and 16 fingers), which gives a closed Q of 10 at
+   tt and about 6 at ss_hot. The pad MIM is gone, as the plan had it, so the coarse
+   C_ANT residue is the whole fixed pad shunt.
+
+Series element at the TX pad
+----------------------------
+
+Symptom
+   The plan held a series inductor at the TX pad in reserve, to tune out a TX port of
+   54 - j43 ohm and gain about 0.3 dB of insertion loss. On the schematic at ss_cold the
+   half of the kit's ind_05_125 (2.9 nH) in series raised tx_loss from 3.632 to
+   4.444 dB, and a 1.8 pF MIM in series raised it to 5.184 dB.
+
+Cause
+   The TX port of the built front end at the trimmed code is 22.7 - j8.1 ohm at
+   ss_cold (AC run of the trimmed schematic), not 54 - j43 ohm. Its mismatch to the
+   50 ohm source (about 0.7 dB) lies in the real part, which no series reactance
+   corrects.
+
+Fix
+   None is fitted. The widened network holds tx_loss by its capacitance alone (the
+   entry above). A match of the real part would need a shunt element at the pad as
+   well, and it would raise the TX swing on every switch, where device_stress is
+   already open at ff_hot.
