@@ -136,7 +136,7 @@ class Mos:
     up to metal 1 over the diffusion, but for the bare ones, which stop on li.
     """
 
-    def __init__(self, cell, x0, y0, width, length, fingers, kind, bare=()):
+    def __init__(self, cell, x0, y0, width, length, fingers, kind, bare=(), split=0.0):
         self.x0, self.y0 = snap(x0), snap(y0)
         self.width, self.length, self.fingers = width, length, fingers
         self.pitch = length + SD
@@ -162,7 +162,13 @@ class Mos:
         mcon_y = centres(self.li_low, self.li_high, 0.17, MCON_PITCH, 0.0)
         self.m1_low = snap(min(mcon_y) - 0.145)
         self.m1_high = snap(max(mcon_y) + 0.145)
+
+        # A split device keeps its drain metal in the upper part of each column and its
+        # source metal in the lower part, so that the two overlap less
+        upper = [y for y in mcon_y if y >= self.y0 + split * width - 1e-6] or mcon_y[-1:]
+        lower = [y for y in mcon_y if y <= self.y1 - split * width + 1e-6] or mcon_y[:1]
         self.columns = []
+        self.extent = {}
         for index in range(fingers + 1):
             x = snap(self.x0 + SD / 2 + index * self.pitch)
             for y in licon_y:
@@ -171,9 +177,11 @@ class Mos:
             self.columns.append(x)
             if index in bare:
                 continue
-            for y in mcon_y:
+            kept = (upper if index % 2 else lower) if split else mcon_y
+            for y in kept:
                 rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-            rect(cell, "m1", x - 0.115, self.m1_low, x + 0.115, self.m1_high)
+            self.extent[x] = (snap(min(kept) - 0.145), snap(max(kept) + 0.145))
+            rect(cell, "m1", x - 0.115, self.extent[x][0], x + 0.115, self.extent[x][1])
 
     def sources(self):
         return self.columns[0::2]
@@ -183,7 +191,8 @@ class Mos:
 
     def strap(self, cell, x, y):
         """Metal 1 from column x to height y."""
-        rect(cell, "m1", x - 0.115, min(y, self.m1_low), x + 0.115, max(y, self.m1_high))
+        low, high = self.extent.get(x, (self.m1_low, self.m1_high))
+        rect(cell, "m1", x - 0.115, min(y, low), x + 0.115, max(y, high))
 
     def bar_below(self, cell, x_from):
         """Poly bar under the diffusion from x_from across every finger."""
@@ -192,6 +201,21 @@ class Mos:
 
 HEAD = 2.08
 POLY_RESISTOR_SPACE = 0.48
+LEAST_BODY = 0.51
+
+
+def drawable(name, parameters):
+    """Resistor parameters with the body no shorter than Magic can extract and check.
+
+    Magic takes 0.08 um of the body into each head and wants 0.35 um left between them,
+    so a shorter body fails DRC, and one under 0.16 um extracts as a short. A shorter
+    length in spice is drawn at the least one with a warning, and LVS reports the
+    difference.
+    """
+    if parameters["l"] >= LEAST_BODY:
+        return parameters
+    print(f"warning: {name} has l={parameters['l']:g} in spice, drawn at l={LEAST_BODY:g}, the least that DRC allows")
+    return dict(parameters, l=LEAST_BODY)
 
 
 def resistor(cell, x_centre, y0, width, length, foot="full"):
@@ -376,7 +400,7 @@ class Switch:
         fingers = int(parameters.get("nf", 1))
         width = parameters["l"] * fingers + SD * (fingers + 1)
         self.mos = Mos(cell, x_centre - width / 2, y0, finger_width(parameters), parameters["l"], fingers, "n",
-                       bare=(1,) if bare else ())
+                       bare=(1,) if bare else (), split=SPLIT)
         self.pad = (snap(self.mos.x0 - 0.45), snap(self.mos.y0 - 0.295))
         self.mos.bar_below(cell, self.pad[0])
         poly_contact(cell, *self.pad, with_via=True)
@@ -398,6 +422,12 @@ class Switch:
 TAP_WIDTH = 0.34
 CLEAR = 1.0
 
+# Array switches keep their drain metal in the upper half of each column and their
+# source metal in the lower half, which takes most of the finger-to-finger capacitance
+# off the open drain. The li then carries each half's current alone, which raises the
+# closed resistance by a few percent that an extraction of capacitance does not show.
+SPLIT = 0.5
+
 # Where each built cell's rails, outer tap columns and RF bus lie
 EDGES = {}
 
@@ -417,48 +447,56 @@ def build_rbal(library, spice):
     switch_floor = snap(rail_y[1] + 0.8)
 
     # Gather each bit's resistor units
-    units = {bit: [devices[key][2] for key in sorted(devices) if key == f"XR{bit}" or key.startswith(f"XR{bit}_")]
+    units = {bit: [drawable(key, devices[key][2]) for key in sorted(devices) if key == f"XR{bit}" or key.startswith(f"XR{bit}_")]
              for bit in bits}
 
     # Line the resistor tops up under BAL
     def stack(bit):
         switch_width = finger_width(devices[f"XS{bit}"][2])
-        return switch_width + 0.7 + 2 * HEAD + units[bit][0]["l"]
+        return switch_width + 0.7 + 2 * HEAD + max(unit["l"] for unit in units[bit])
     top = snap(switch_floor + max(stack(bit) for bit in bits))
 
     x = 0.0
     columns = [x]
     x = snap(x + TAP_WIDTH + CLEAR)
+    top_heads = []
+    segments = []
 
-    # Place the base resistors
-    base = [devices["XRbase0"][2], devices["XRbase1"][2]]
-    base_low = snap(top - 2 * HEAD - base[0]["l"])
-    strip = (snap(base_low - 1.34), snap(base_low - 1.0))
-    xr = snap(x + base[0]["w"] / 2)
-    heads = []
-    for parameters in base:
-        heads.append(resistor(cell, xr, base_low, parameters["w"], parameters["l"]))
-        xr = snap(xr + parameters["w"] + 0.8)
-    x = snap(xr - base[-1]["w"] / 2 - 0.8 + CLEAR)
-    columns.append(x)
-    tap(cell, columns[0], strip[0], columns[1] + TAP_WIDTH, strip[1])
-    for low_head, high_head in heads:
-        rect(cell, "m1", low_head[0], strip[1], low_head[2], low_head[1] + 0.3)
-    top_heads = [high_head for _, high_head in heads]
-    x = snap(x + TAP_WIDTH + CLEAR)
-
-    # Place the bits, the long resistors last and the narrow many-unit bits, which carry
-    # the most current, at the right end where BAL leaves the array. Narrow units stand at
-    # the least poly resistor spacing, which shortens their drain bar and the BAL bus.
     def narrow(bit):
         return len(units[bit]) > 1 and units[bit][0]["w"] < 0.5
 
-    order = [bit for bit in reversed(bits) if not narrow(bit)] + [bit for bit in bits if narrow(bit)]
+    def light(bit):
+        return int(devices[f"XS{bit}"][2].get("nf", 1)) <= 2
+
+    def place_base(x):
+        base = [devices["XRbase0"][2], devices["XRbase1"][2]]
+        base_low = snap(top - 2 * HEAD - base[0]["l"])
+        strip = (snap(base_low - 1.34), snap(base_low - 1.0))
+        xr = snap(x + base[0]["w"] / 2)
+        heads = []
+        for parameters in base:
+            heads.append(resistor(cell, xr, base_low, parameters["w"], parameters["l"]))
+            xr = snap(xr + parameters["w"] + 0.8)
+        x = snap(xr - base[-1]["w"] / 2 - 0.8 + CLEAR)
+        columns.append(x)
+        tap(cell, columns[-2], strip[0], columns[-1] + TAP_WIDTH, strip[1])
+        for low_head, high_head in heads:
+            rect(cell, "m1", low_head[0], strip[1], low_head[2], low_head[1] + 0.3)
+            top_heads.append(high_head)
+        return x
+
+    # Place the light bits far from where BAL leaves the array at the right, then the
+    # base, then the heavy bits, so that the bus carries little current where it is thin
+    order = [bit for bit in bits if light(bit)] + ["base"] + [bit for bit in bits if not light(bit)]
     for bit in order:
-        unit = units[bit][0]
-        count = len(units[bit])
-        unit_pitch = snap(unit["w"] + (POLY_RESISTOR_SPACE if narrow(bit) else 0.7))
-        span = (count - 1) * unit_pitch + unit["w"]
+        start = x
+        if bit == "base":
+            x = place_base(x)
+            segments.append((start, x, True))
+            x = snap(x + TAP_WIDTH + CLEAR)
+            continue
+        gap = POLY_RESISTOR_SPACE if narrow(bit) else 0.7
+        span = sum(unit["w"] for unit in units[bit]) + gap * (len(units[bit]) - 1)
         switch_parameters = devices[f"XS{bit}"][2]
         fingers = int(switch_parameters.get("nf", 1))
         switch_span = switch_parameters["l"] * fingers + SD * (fingers + 1)
@@ -466,7 +504,8 @@ def build_rbal(library, spice):
                         devices[f"XGn{bit}"][2], devices[f"XGp{bit}"][2], f"rb{bit}")
         driver.tie_sources(cell, rail_y[0] + 0.1)
         xc = snap(x + max(span / 2, switch_span / 2 + 0.2))
-        low = snap(top - 2 * HEAD - unit["l"])
+        lows = [snap(top - 2 * HEAD - unit["l"]) for unit in units[bit]]
+        low = min(lows)
         y0 = snap(low - 0.7 - finger_width(switch_parameters))
 
         # Put a switch with one drain column right under its resistor, to join them on li
@@ -478,14 +517,15 @@ def build_rbal(library, spice):
         else:
             switch = Switch(cell, xc, y0, switch_parameters)
 
-        # Stand the bit's equal units side by side over its switch
+        # Stand the bit's units side by side over its switch
         low_heads = []
-        for index in range(count):
+        unit_x = snap(xc - span / 2)
+        for unit, unit_low in zip(units[bit], lows):
             foot = "bare" if bare else "stub" if stub else "short"
-            low_head, high_head = resistor(cell, xc - span / 2 + unit["w"] / 2 + index * unit_pitch, low,
-                                           unit["w"], unit["l"], foot=foot)
+            low_head, high_head = resistor(cell, unit_x + unit["w"] / 2, unit_low, unit["w"], unit["l"], foot=foot)
             low_heads.append(low_head)
             top_heads.append(high_head)
+            unit_x = snap(unit_x + unit["w"] + gap)
         if bare:
             rect(cell, "li", xc - 0.085, switch.mos.li_high - 0.1, xc + 0.085, low + 0.1)
         elif stub:
@@ -494,9 +534,9 @@ def build_rbal(library, spice):
             # Fill the implant between the units, whose gaps would be under its spacing rule
             rect(cell, "psdm", xc - span / 2 - 0.11, low - 0.11, xc + span / 2 + 0.11, top + 0.11)
         else:
-            left, right = low_heads[0][0], low_heads[-1][2]
-            switch.drain_bar(cell, left, right)
-            rect(cell, "m1", left, switch.bar[0], right, low_heads[0][1] + 0.3)
+            switch.drain_bar(cell, low_heads[0][0], low_heads[-1][2])
+            for head in low_heads:
+                rect(cell, "m1", head[0], switch.bar[0], head[2], head[1] + 0.3)
 
         # Tap the substrate under the switch, or use the driver rail where they meet
         strip_high = snap(y0 - 1.0)
@@ -510,20 +550,27 @@ def build_rbal(library, spice):
         columns.append(x)
         if strip_high - 0.34 >= rail_y[1] + 0.5:
             tap(cell, columns[-2], strip_high - 0.34, x + TAP_WIDTH, strip_high)
+        segments.append((start, x, light(bit)))
         x = snap(x + TAP_WIDTH + CLEAR)
 
     width = snap(columns[-1] + TAP_WIDTH)
     rows(cell, 0.0, width, nmos_high, strap_y)
     for column in columns:
-        tap_column(cell, column, rail_y[0], top)
+        tap_column(cell, column, rail_y[0], snap(top - HEAD - 1.2))
 
-    # Run BAL over the upper heads
+    # Run BAL over the upper heads, thin over the light bits and the base
     bus = (snap(top - 2.3), snap(top + 0.4))
-    rect(cell, "m2", 0.0, bus[0], width, bus[1])
+    thin = snap(top - 0.8)
+    for index, (left, right, thin_segment) in enumerate(segments):
+        left = 0.0 if index == 0 else left
+        right = width if index == len(segments) - 1 else right + TAP_WIDTH + CLEAR
+        rect(cell, "m2", left, thin if thin_segment else bus[0], right, bus[1])
     for head in top_heads:
+        middle = (head[0] + head[2]) / 2
+        thin_head = any(left <= middle <= right and thin_segment for left, right, thin_segment in segments)
         rect(cell, "m1", head[0], head[1], head[2], head[3])
-        via1_array(cell, head[0], max(head[1], bus[0]), head[2], head[3])
-    label(cell, "m2", "bal", width / 2, (bus[0] + bus[1]) / 2)
+        via1_array(cell, head[0], max(head[1], thin + 0.1 if thin_head else bus[0]), head[2], head[3])
+    label(cell, "m2", "bal", width - 1.0, (bus[0] + bus[1]) / 2)
     label(cell, "m1", "vss", 0.2, (rail_y[0] + rail_y[1]) / 2)
     label(cell, "m1", "vdd", 0.2, (NTAP[0] + NTAP[1]) / 2)
     EDGES[cell.name] = {"width": width, "rail": rail_y, "taps": (columns[0], columns[-1]),
@@ -531,12 +578,11 @@ def build_rbal(library, spice):
     return cell
 
 
-# MIM arrays. Drain wires are narrow and far apart, since their capacitance adds to
-# the open switch's and raises the array's code-0 value. For the same reason the
-# array is placed at the left, next to the drain spines, rather than centred.
+# MIM arrays. Drain wires are narrow, short and far apart, since their capacitance adds
+# to the open switch's and raises the array's code-0 value. For the same reason each
+# bit's spine stands over its own switch and the array is centred over the switches.
 TRACK_PITCH = 0.7
 TRACK_HALF = 0.1
-SPINE_PITCH = 1.0
 VSS_NET = 5
 
 
@@ -581,12 +627,17 @@ def centroid_order(rows, columns, counts):
 
 
 def mim_unit(cell, x, y, size):
-    """MIM unit with its top plate on metal 4 and a bottom plate contact below; returns the contact."""
+    """MIM unit with its top plate on metal 4 and a bottom plate contact below; returns the contact.
+
+    The bottom plate reaches its contact on a tab rather than a full-width skirt, which
+    would add to the capacitance of an open switch's drain.
+    """
     rect(cell, "capm", x, y, x + size, y + size)
-    rect(cell, "m3", x - 0.14, y - 0.84, x + size + 0.14, y + size + 0.14)
+    rect(cell, "m3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
     via3_array(cell, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
     rect(cell, "m4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
     contact = (snap(x + size / 2 - 0.3), snap(y - 0.49))
+    rect(cell, "m3", contact[0] - 0.185, contact[1] - 0.185, contact[0] + 0.185, y)
     via2(cell, *contact)
     via1(cell, *contact)
     return contact
@@ -596,6 +647,7 @@ def tie_dummy(cell, x, y, size):
     """Join a dummy unit's top plate to its own bottom plate."""
     tie_x, tie_y = snap(x + size / 2 + 0.3), snap(y - 0.49)
     via3(cell, tie_x, tie_y)
+    rect(cell, "m3", tie_x - 0.79, tie_y - 0.19, tie_x + 0.19, y)
     rect(cell, "m4", tie_x - 0.19, tie_y, tie_x + 0.19, y + 0.3)
 
 
@@ -605,23 +657,28 @@ class MimArray:
     The top plates (metal 4) of the working units join vertical stripes in every other
     gap between columns, each shared by the two columns beside it, which end on the RF
     bus above. Each bottom plate drops to a metal 2 track of its own net in the gap
-    under its row, and the tracks end on metal 1 spines to the left of the array.
+    under its row, and each net's tracks end on one metal 1 spine, placed in the gap
+    nearest its switch so that it drops straight onto it. The ring's bottom plates join
+    on metal 1 down the outer columns and on their own tracks in the outer rows, and the
+    inner dummy is tied to the RF node, so no grounded track runs beside a drain track.
     """
 
-    def __init__(self, cell, x0, y0, size, inner_rows, inner_columns, counts, spine_x):
+    def __init__(self, cell, x0, y0, size, inner_rows, inner_columns, counts, targets):
         self.size = size
         rows, columns = inner_rows + 2, inner_columns + 2
+        self.rows, self.columns = rows, columns
         inner = centroid_order(inner_rows, inner_columns, counts)
         self.grid = {}
         for row in range(rows):
             for column in range(columns):
                 ring = row in (0, rows - 1) or column in (0, columns - 1)
-                self.grid[(row, column)] = "dummy" if ring else inner[(row - 1, column - 1)]
+                self.grid[(row, column)] = "ring" if ring else inner[(row - 1, column - 1)]
 
         # Give each net of a row its own track slot
         self.slots = {}
         for row in range(rows):
-            nets = sorted({self.key(self.grid[(row, column)]) for column in range(columns)})
+            nets = sorted({self.key(self.grid[(row, column)]) for column in range(columns)
+                           if self.tracked(row, column)})
             for index, net in enumerate(nets):
                 self.slots[(row, net)] = index
         most = max(self.slots.values()) + 1
@@ -633,13 +690,47 @@ class MimArray:
         for (row, column), net in sorted(self.grid.items(), key=lambda item: (item[0], str(item[1]))):
             self.unit(cell, row, column, net)
 
+        # Place each spine in the gap nearest its target, clear of the others
+        drops = [self.drop_x(column) for column in range(columns)]
+        gaps = [drops[0] - self.pitch_x / 2] + [(left + right) / 2 for left, right in zip(drops, drops[1:])] \
+            + [drops[-1] + self.pitch_x / 2]
+        taken = list(targets.values())
+        self.spine_x = {}
+        for net, target in sorted(targets.items(), key=lambda item: -counts.get(item[0], 0)):
+            inside = drops[0] - self.pitch_x / 2 <= target <= drops[-1] + self.pitch_x / 2
+            options = [snap(gap + offset) for gap in gaps for offset in (0.0, -0.4, 0.4, -0.8, 0.8)] \
+                if inside else [snap(target)]
+            options.sort(key=lambda x: abs(x - target))
+            for x in options:
+                if all(abs(x - other) >= 0.45 or other == target for other in taken):
+                    break
+            else:
+                raise ValueError(f"no room for the spine of bit {net} near x={target}")
+            self.spine_x[net] = x
+            taken.append(x)
+
         # Run the tracks to the spines
-        self.nets = sorted({self.key(net) for net in self.grid.values()})
-        for (row, net), right in sorted(self.tracks.items()):
+        self.ring_x = (drops[0], drops[-1])
+        for (row, net), (low, high) in sorted(self.tracks.items()):
             y = self.track_y(row, net)
-            rect(cell, "m2", spine_x[net], y - TRACK_HALF, right, y + TRACK_HALF)
-            via1(cell, spine_x[net], y)
-        self.spine_top = {net: max(self.track_y(row, key) for row, key in self.tracks if key == net) for net in self.nets}
+            if net == VSS_NET:
+                if row not in (0, rows - 1):
+                    ring = min(self.ring_x, key=lambda x: min(abs(x - low), abs(x - high)))
+                    low, high = min(low, ring), max(high, ring)
+                    via1(cell, ring, y)
+                rect(cell, "m2", low - 0.16, y - TRACK_HALF, high + 0.16, y + TRACK_HALF)
+                continue
+            spine = self.spine_x[net]
+            rect(cell, "m2", min(low, spine) - 0.16, y - TRACK_HALF, max(high, spine) + 0.16, y + TRACK_HALF)
+            via1(cell, spine, y)
+        self.spine_top = {net: max(self.track_y(row, key) for row, key in self.tracks if key == net)
+                          for net in self.spine_x}
+
+        # Join the ring's bottom plates down the outer columns
+        self.ring_low = self.track_y(0, VSS_NET)
+        ring_high = snap(self.y0 + (rows - 1) * self.pitch_y - 0.49)
+        for x in self.ring_x:
+            rect(cell, "m1", x - TRACK_HALF, self.ring_low, x + TRACK_HALF, ring_high)
 
         # Join the top plates to the RF bus
         top_row = self.y0 + (rows - 1) * self.pitch_y
@@ -653,7 +744,17 @@ class MimArray:
 
     @staticmethod
     def key(net):
-        return VSS_NET if net in ("dummy", "fixed") else net
+        return VSS_NET if net in ("ring", "fixed") else net
+
+    def tracked(self, row, column):
+        """Whether a unit's bottom plate drops to a track; the ring's outer columns and the inner dummy do not."""
+        net = self.grid[(row, column)]
+        if net == "dummy":
+            return False
+        return net != "ring" or row in (0, self.rows - 1)
+
+    def drop_x(self, column):
+        return snap(self.x0 + column * self.pitch_x + self.size / 2 - 0.3)
 
     def track_y(self, row, net):
         plate_bottom = self.y0 + row * self.pitch_y - 0.84
@@ -666,16 +767,20 @@ class MimArray:
         contact_x, contact_y = mim_unit(cell, x, y, size)
 
         # Drop the bottom plate to its track
-        key = self.key(net)
-        track = self.track_y(row, key)
-        rect(cell, "m1", contact_x - TRACK_HALF, track, contact_x + TRACK_HALF, contact_y)
-        via1(cell, contact_x, track)
-        self.tracks[(row, key)] = max(self.tracks.get((row, key), 0.0), snap(contact_x + 0.16))
+        if self.tracked(row, column):
+            key = self.key(net)
+            track = self.track_y(row, key)
+            rect(cell, "m1", contact_x - TRACK_HALF, track, contact_x + TRACK_HALF, contact_y)
+            via1(cell, contact_x, track)
+            low, high = self.tracks.get((row, key), (contact_x, contact_x))
+            self.tracks[(row, key)] = (min(low, contact_x), max(high, contact_x))
 
-        # Tie the top plate to its stripe, or a dummy's to its own bottom plate
-        if net == "dummy":
+        # Tie the top plate to its stripe, and a dummy's to its own bottom plate
+        if net in ("ring", "dummy"):
             tie_dummy(cell, x, y, size)
-        elif column % 2:
+        if net == "ring":
+            return
+        if column % 2:
             rect(cell, "m4", x + size - 0.3, y + size / 2 - 0.4, x + size + 1.1, y + size / 2 + 0.4)
         else:
             rect(cell, "m4", x - 1.1, y + size / 2 - 0.4, x + 0.3, y + size / 2 + 0.4)
@@ -720,7 +825,7 @@ class StackedSwitch:
         self.top_bar = top.bar
 
 
-def build_capacitor_array(library, spice, name, rf, code, size, inner, most):
+def build_capacitor_array(library, spice, name, rf, code, size, inner, most, order):
     devices = spice_devices(spice, name)
     cell = library.new_cell(name)
     bits = range(5)
@@ -737,13 +842,12 @@ def build_capacitor_array(library, spice, name, rf, code, size, inner, most):
     rb_top = snap(rb_low + 2 * HEAD + rb["l"])
     bar_centre = snap(rb_top - 1.0)
 
-    # Place the spines, then the bit columns
-    spine_x = {net: snap(0.5 + (VSS_NET - net) * SPINE_PITCH) for net in list(bits) + [VSS_NET]}
-    x = snap(spine_x[0] + 1.0)
+    # Place the bit columns in the order given, which sets where each spine falls
+    x = 0.0
     columns = [x]
     x = snap(x + TAP_WIDTH + CLEAR)
     drops = {}
-    for bit in bits:
+    for bit in order:
         switch_parameters = devices[f"XS{bit}"][2]
         driver = Driver(cell, x, strap_y, devices[f"XDn{bit}"][2], devices[f"XDp{bit}"][2],
                         devices[f"XGn{bit}"][2], devices[f"XGp{bit}"][2], f"{code}{bit}")
@@ -775,30 +879,41 @@ def build_capacitor_array(library, spice, name, rf, code, size, inner, most):
         x = snap(x + TAP_WIDTH + CLEAR)
 
     width = snap(columns[-1] + TAP_WIDTH)
-    rows(cell, spine_x[0] + 1.0, width, nmos_high, strap_y)
+    rows(cell, columns[0], width, nmos_high, strap_y)
     column_top = snap(rb_top + 0.2)
     for column in columns:
         tap_column(cell, column, rail_y[0], column_top)
 
-    # Connect the spines to the drains
-    band = {VSS_NET: snap(column_top + 0.8)}
+    # Centre the array over the switches, weighted by units
+    jog = {net: snap(column_top + 0.8 + index * TRACK_PITCH) for index, net in enumerate([VSS_NET] + list(bits))}
+    array_floor = snap(max(jog.values()) + 1.2)
+    array_width = (inner[1] + 1) * snap(size + 1.6) + size
+    centre = sum(drops[bit][0] * counts[bit] for bit in bits) / sum(counts[bit] for bit in bits)
+    array_x = snap(min(max(centre - array_width / 2, columns[0] + 0.5), width - array_width - 0.5))
+    array = MimArray(cell, array_x, array_floor, size, inner[0], inner[1], counts,
+                     {bit: drops[bit][0] for bit in bits})
+
+    # Drop each spine onto its switch, with a short jog where they miss
     for bit in bits:
-        band[bit] = snap(column_top + 1.8 + bit * SPINE_PITCH)
-    array_floor = snap(band[4] + 1.2)
-    array_x = snap(spine_x[0] + 2.0)
-    array = MimArray(cell, array_x, array_floor, size, inner[0], inner[1], counts, spine_x)
-    for net, y in band.items():
-        top = array.spine_top[net]
-        rect(cell, "m1", spine_x[net] - TRACK_HALF, y, spine_x[net] + TRACK_HALF, top)
-        via1(cell, spine_x[net], y)
-        if net == VSS_NET:
-            target = columns[0] + TAP_WIDTH / 2
-            rect(cell, "m1", columns[0], column_top, columns[0] + TAP_WIDTH, y)
-        else:
-            target, bar_y = drops[net]
-            rect(cell, "m1", target - TRACK_HALF, bar_y, target + TRACK_HALF, y)
+        spine, y = array.spine_x[bit], jog[bit]
+        target, bar_y = drops[bit]
+        rect(cell, "m1", spine - TRACK_HALF, y, spine + TRACK_HALF, array.spine_top[bit])
+        rect(cell, "m1", target - TRACK_HALF, bar_y, target + TRACK_HALF, y)
+        if abs(spine - target) > 1e-6:
+            via1(cell, spine, y)
+            via1(cell, target, y)
+            rect(cell, "m2", min(spine, target), y - TRACK_HALF, max(spine, target), y + TRACK_HALF)
+
+    # Ground the ring at the nearest tap columns
+    y = jog[VSS_NET]
+    for ring in array.ring_x:
+        column = min(columns, key=lambda column: abs(column + TAP_WIDTH / 2 - ring))
+        target = snap(column + TAP_WIDTH / 2)
+        rect(cell, "m1", ring - TRACK_HALF, y, ring + TRACK_HALF, array.ring_low)
+        rect(cell, "m1", column, column_top, column + TAP_WIDTH, y + 0.16)
+        via1(cell, ring, y)
         via1(cell, target, y)
-        rect(cell, "m2", spine_x[net], y - TRACK_HALF, target, y + TRACK_HALF)
+        rect(cell, "m2", min(ring, target), y - TRACK_HALF, max(ring, target), y + TRACK_HALF)
 
     label(cell, "m4", rf, (array.x0 + array.x1) / 2, (array.bus[0] + array.bus[1]) / 2)
     label(cell, "m1", "vss", columns[0] + TAP_WIDTH / 2, (rail_y[0] + rail_y[1]) / 2)
@@ -809,25 +924,26 @@ def build_capacitor_array(library, spice, name, rf, code, size, inner, most):
 
 
 def build_cbal(library, spice):
-    return build_capacitor_array(library, spice, "cbal", "bal", "cb", 1.85, (4, 8), 16)
+    return build_capacitor_array(library, spice, "cbal", "bal", "cb", 1.85, (4, 8), 16, (4, 2, 1, 0, 3))
 
 
 def build_cant(library, spice):
-    return build_capacitor_array(library, spice, "cant", "ant", "ca", 3.01, (6, 6), 24)
+    return build_capacitor_array(library, spice, "cant", "ant", "ca", 3.01, (6, 6), 24, (0, 2, 4, 3, 1))
 
 
 # Coarse banks. Each unit stands over its own slice of its bit's switch, so that the
 # bottom plate drops straight onto the drain bar. A bit's units sit side by side rather
-# than about a common centre, because a drain wire run across the row would add to the
-# open bank at every antenna, while a coarse step error is far inside the span of the
-# fine array that fills it.
+# than about a common centre, and the row has no dummies, because a drain wire run
+# across the row or a grounded plate beside it would add to the open bank at every
+# antenna, while a coarse step error is far inside the span of the fine array that
+# fills it.
 UNIT_GAP = 1.6
 SLICE_CLEAR = 0.75
 
 
 def bank_order(units):
-    """Bit of each position in the row, dummies at both ends."""
-    return ["dummy"] + [bit for bit in sorted(units) for _ in range(units[bit])] + ["dummy"]
+    """Bit of each position in the row."""
+    return [bit for bit in sorted(units) for _ in range(units[bit])]
 
 
 def build_bank(library, spice, name, rf, code, rf_top):
@@ -879,14 +995,10 @@ def build_bank(library, spice, name, rf, code, rf_top):
     width_cell = snap(columns[-1] + TAP_WIDTH)
 
     slices = {bit: [] for bit in bits}
-    contacts = []
+    plates = {bit: [] for bit in bits}
     for x, bit in zip(places, order):
-        if bit == "dummy":
-            mim_unit(cell, x, unit_y, size)
-            tie_dummy(cell, x, unit_y, size)
-            contacts.append((x, None))
-            continue
         contact = mim_unit(cell, x, unit_y, size)
+        plates[bit].append(x)
         parameters = dict(devices[f"XS{bit}"][2], nf=fingers, w=width * fingers)
         span = switch["l"] * min(fingers, most) + SD * (min(fingers, most) + 1)
 
@@ -896,18 +1008,11 @@ def build_bank(library, spice, name, rf, code, rf_top):
         drain = round((contact[0] - slice_x - SD / 2 - finger_pitch) / (2 * finger_pitch))
         slice_x = snap(contact[0] - SD / 2 - finger_pitch - 2 * drain * finger_pitch)
         slices[bit].append(StackedSwitch(cell, slice_x, bar_centre, parameters, most, slice_x - 0.9))
-        contacts.append((x, contact))
 
     # Tap every slice row across the whole row
     strips = [(switch_row.mos.y0 - 1.34, switch_row.mos.y0 - 1.0) for switch_row in slices[0][0].rows]
     for low, high in strips:
         tap(cell, columns[0], low, columns[-1] + TAP_WIDTH, high)
-
-    # Drop each dummy's plates to the top strip
-    for x, contact in contacts:
-        if contact is None:
-            drop_x = snap(x + size / 2 - 0.3)
-            rect(cell, "m1", drop_x - 0.145, strips[0][1] - 0.1, drop_x + 0.145, unit_y - 0.49)
 
     # Draw the drivers and bias resistors under their bits
     for bit in bits:
@@ -931,7 +1036,8 @@ def build_bank(library, spice, name, rf, code, rf_top):
         # Join the slices' gates and drains, then reach the driver
         for left, right in zip(slices[bit], slices[bit][1:]):
             rect(cell, "m2", left.pad[0] - 0.16, left.pad[1] - 0.16, right.pad[0] + 0.16, left.pad[1] + 0.16)
-            rect(cell, "m1", left.drain_x, left.top_bar[0], right.rows[0].mos.x0, left.top_bar[1])
+        for left, right in zip(plates[bit], plates[bit][1:]):
+            rect(cell, "m3", left + size, unit_y + 0.6, right, unit_y + 1.4)
         driver.gate_to(cell, first.pad[0], first.pad[1])
 
         # Hang the bias resistor under the last slice
@@ -950,15 +1056,14 @@ def build_bank(library, spice, name, rf, code, rf_top):
     for column in columns:
         tap_column(cell, column, rail_y[0], column_top)
 
-    # Bridge the working units' top plates and raise a tab on the first
-    working = [x for x, contact in contacts if contact is not None]
+    # Bridge the top plates and raise a tab on the first
     middle = unit_y + size / 2
-    for left, right in zip(working, working[1:]):
+    for left, right in zip(places, places[1:]):
         rect(cell, "m4", left + size - 0.3, middle - 1.0, right + 0.3, middle + 1.0)
-    tab = (snap(working[0] + 0.2), snap(rf_top - 2.0), snap(working[0] + 2.2), snap(rf_top))
+    tab = (snap(places[0] + 0.2), snap(rf_top - 2.0), snap(places[0] + 2.2), snap(rf_top))
     rect(cell, "m4", tab[0], unit_y + size - 0.3, tab[2], tab[3])
 
-    label(cell, "m4", rf, working[0] + size / 2, middle)
+    label(cell, "m4", rf, places[0] + size / 2, middle)
     label(cell, "m1", "vss", columns[0] + TAP_WIDTH / 2, (rail_y[0] + rail_y[1]) / 2)
     label(cell, "m1", "vdd", columns[0] + TAP_WIDTH / 2, (NTAP[0] + NTAP[1]) / 2)
     EDGES[cell.name] = {"width": width_cell, "rail": rail_y, "taps": (columns[0], columns[-1]),
@@ -977,41 +1082,53 @@ def build_cant_range(library, spice):
 # Core
 GAP = 3.0
 CORE_ORDER = ("rbal", "cbal", "cbal_range", "cant", "cant_range")
-STRAP_WIDTH = 1.5
 
 
 def build_core(library, blocks):
     """The five arrays side by side, with their supplies, BAL and ANT joined."""
     cell = library.new_cell("balance_core")
+
+    # Raise R_BAL so that its bus meets the capacitor bus at the same height
+    lift = {name: 0.0 for name in CORE_ORDER}
+    lift["rbal"] = snap(EDGES["cbal"]["rf"][3] - EDGES["rbal"]["rf"][3])
     offsets, x = {}, 0.0
     for name in CORE_ORDER:
         offsets[name] = x
-        cell.add(gdstk.Reference(blocks[name], (x, 0.0)))
+        cell.add(gdstk.Reference(blocks[name], (x, lift[name])))
         for text in blocks[name].labels:
-            cell.add(gdstk.Label(text.text, (text.origin[0] + x, text.origin[1]), layer=text.layer, texttype=text.texttype))
+            cell.add(gdstk.Label(text.text, (text.origin[0] + x, text.origin[1] + lift[name]), layer=text.layer,
+                                 texttype=text.texttype))
         x = snap(x + EDGES[name]["width"] + GAP)
     width = snap(x - GAP)
 
-    # Join the supply rails
-    rect(cell, "m1", 0.0, NTAP[0] - 0.03, width, NTAP[1] + 0.03)
+    # Join the supply rails, with R_BAL's brought down at its left
+    supply_x = -1.2
+    rect(cell, "m1", supply_x, NTAP[0] - 0.03, width, NTAP[1] + 0.03)
+    rect(cell, "m1", supply_x, NTAP[0] - 0.03, supply_x + 0.4, lift["rbal"] + NTAP[1] + 0.03)
+    rect(cell, "m1", supply_x, lift["rbal"] + NTAP[0] - 0.03, 0.1, lift["rbal"] + NTAP[1] + 0.03)
 
-    # Join each block's last tap column to the next block's first
+    # Join each block's last tap column to the next block's first, R_BAL's through a strap in the gap
     for left, right in zip(CORE_ORDER, CORE_ORDER[1:]):
         low = max(EDGES[left]["rail"][0], EDGES[right]["rail"][0])
         start = offsets[left] + EDGES[left]["taps"][1]
         end = offsets[right] + EDGES[right]["taps"][0] + TAP_WIDTH
+        if lift[left]:
+            strap = snap(offsets[left] + EDGES[left]["width"] + GAP / 2 - 0.2)
+            raised = lift[left] + EDGES[left]["rail"][0]
+            rect(cell, "m1", start, raised, strap + 0.4, raised + 0.28)
+            rect(cell, "m1", strap, low, strap + 0.4, raised + 0.28)
+            start = strap
         rect(cell, "m1", start, low, end, low + 0.28)
 
-    # Carry BAL up to the capacitor bus on a narrow metal 4 strap
+    # Join R_BAL's bus to the capacitor bus on metal 4 at its right end
     r_bus, c_bus = EDGES["rbal"]["rf"], EDGES["cbal"]["rf"]
     left = snap(offsets["rbal"] + r_bus[2] - 3.0)
     right = offsets["rbal"] + r_bus[2]
-    rect(cell, "m3", left, r_bus[1] + 0.2, right, r_bus[3])
-    via2_array(cell, left, r_bus[1] + 0.2, right, r_bus[3])
-    via3_array(cell, left, r_bus[1] + 0.2, right, r_bus[3])
-    rect(cell, "m4", left, r_bus[1] + 0.2, right, r_bus[3])
-    rect(cell, "m4", right - STRAP_WIDTH, r_bus[1] + 0.2, right, c_bus[3])
-    rect(cell, "m4", right - STRAP_WIDTH, c_bus[1], offsets["cbal"] + c_bus[0] + 0.5, c_bus[3])
+    low, high = c_bus[1], c_bus[3]
+    rect(cell, "m3", left, low, right, high)
+    via2_array(cell, left, low, right, high)
+    via3_array(cell, left, low, right, high)
+    rect(cell, "m4", left, low, offsets["cbal"] + c_bus[0] + 0.5, high)
 
     # Run each capacitor bus on to its coarse bank's tab
     for fine, coarse in (("cbal", "cbal_range"), ("cant", "cant_range")):
