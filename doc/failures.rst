@@ -626,9 +626,13 @@ Cause
    carried more than the balance needs, and the trim raised C_BAL to code 2 to match.
 
 Fix
-   Bits 9 and 10 are three wide units (w = 5.73 um) in place of 60 narrow ones, which
-   also tracks bits 0 to 8 better over the corners: the carries now overlap, or leave
-   at most 5 LSB, at every corner. The coarse C_BAL switches are narrowed to what the
+   Bits 9 and 10 are five short units, three of them 5.73 um wide, in place of 60
+   narrow ones. A body shorter than 0.51 um cannot be drawn (the heads merge), so a
+   narrower unit beside the wide ones in each bit trims its weight. The wide units also
+   track bits 0 to 8 better over the corners: the carries now overlap, or leave at most
+   5 LSB, at every corner. The layout splits each switch column's contacts between
+   drain and source, centres C_BAL over its switches, puts R_BAL's heavy bits next to
+   where BAL leaves the array and joins the arrays' buses at one height. The coarse C_BAL switches are narrowed to what the
    bank's 50 fF row allows as drawn (8 and 16 fingers), which gives a closed Q of 10 at
    tt and about 6 at ss_hot. The pad MIM is gone, as the plan had it, so the coarse
    C_ANT residue is the whole fixed pad shunt.

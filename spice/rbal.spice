@@ -96,7 +96,8 @@ XGn8 gate8 deselect8 vss vss sky130_fd_pr__nfet_01v8 w=6.24 l=0.15 nf=4 ad=0.904
 XGp8 gate8 deselect8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 9, 125 ohm
-XR9 bal drain9 vss sky130_fd_pr__res_high_po w=5.73 l=0.185 $ one wide unit, whose two heads carry less capacitance than twenty narrow units' forty
+XR9_0 bal drain9 vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ wide and short: four heads carry less capacitance than twenty narrow units' forty; 0.51 um is the shortest body drawn
+XR9_1 bal drain9 vss sky130_fd_pr__res_high_po w=1.41 l=0.83 $ trims the bit to its weight beside the wide unit
 XS9 drain9 gate9 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=10 ad=2.61 as=3.132 pd=20.9 ps=25.08 $ Ron 44 ohm, a third of the bit, so its off-capacitance stays at 12 fF
 XDn9 deselect9 rb9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp9 deselect9 rb9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
@@ -104,8 +105,9 @@ XGn9 gate9 deselect9 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 
 XGp9 gate9 deselect9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
 
 * Bit 10, 62.5 ohm
-XR10_0 bal drain10 vss sky130_fd_pr__res_high_po w=5.73 l=0.155 $ unit 1 of 2, wide for the same reason as bit 9's
-XR10_1 bal drain10 vss sky130_fd_pr__res_high_po w=5.73 l=0.155 $ unit 2 of 2, wide for the same reason as bit 9's
+XR10_0 bal drain10 vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ bit 9's wide unit, for the same reason
+XR10_1 bal drain10 vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ bit 9's wide unit, for the same reason
+XR10_2 bal drain10 vss sky130_fd_pr__res_high_po w=2.85 l=0.585 $ trims the bit to its weight beside the wide units
 XS10 drain10 gate10 vss vss sky130_fd_pr__nfet_01v8 w=35.1 l=0.15 nf=18 ad=5.09 as=5.655 pd=40.32 ps=44.8 $ Ron 22 ohm, a third of the bit, so its off-capacitance stays at 24 fF
 XDn10 deselect10 rb10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 XDp10 deselect10 rb10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 um long, since at 0.15 um it leaks 75 nA at ff 105 C
