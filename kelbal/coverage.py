@@ -28,8 +28,13 @@ CAPACITORS = tuple(name for name in ARRAY_NODES if ARRAY_CODES[name] in BANKS)
 
 # Tabulate the capacitor arrays at every code. Their extracted drains couple to one
 # another (up to 12 fF between neighbours), so closed bits do not add: the sum of
-# single-bit changes reads 5 to 7% high at code 31. R_BAL's bits add within 1e-4.
+# single-bit changes reads 5 to 7% high at code 31.
 TABULATED = CAPACITORS
+
+# R_BAL is tabulated as two groups of bits, each at every code of its own, and the two
+# groups' changes add. Its eleven bits added one by one were 7e-5 off at ff_hot (a
+# -84 dB residual at a deep null), and the two groups are within 5e-6.
+SPLIT = {"rbal": 6}
 
 # Antenna circles: VSWR, phases
 CIRCLES = {"vswr15": 1.5, "vswr20": 2.0}
@@ -177,21 +182,38 @@ class FrontEndPorts:
 class ArrayTable:
     """Two-port admittance of one array (node, vdd) against vss.
 
-    Either every code is tabulated (codes), or the open array and each bit closed alone
-    are (open, closed), and a code adds the change of each of its closed bits.
+    Either every code is tabulated (codes), or the low and high groups of bits each at
+    every code of their own (low, high), whose changes add, or the open array and each
+    bit closed alone (open, closed), and a code adds the change of each closed bit.
     """
 
     name: str
     open: np.ndarray
     closed: list = None
     codes: list = None
+    low: list = None
+    high: list = None
 
     def __post_init__(self):
         count = bits(self.name)
         self.open = _matrix(self.open, (2, 2), f"{self.name} open admittance")
-        if (self.closed is None) == (self.codes is None):
-            raise CompositionError(f"{self.name} needs either bit tables or code tables")
-        if self.codes is not None:
+        if sum(table is not None for table in (self.closed, self.codes, self.low)) != 1 or \
+                (self.low is None) != (self.high is None):
+            raise CompositionError(f"{self.name} needs one of bit tables, code tables or group tables")
+        if self.low is not None:
+            split = SPLIT.get(self.name)
+            if split is None:
+                raise CompositionError(f"{self.name} has no split into groups of bits")
+            for group, size in (("low", 2 ** split), ("high", 2 ** (count - split))):
+                tables = getattr(self, group)
+                if len(tables) != size:
+                    raise CompositionError(f"{self.name} has {len(tables)} {group} group tables, not {size}")
+                tables = [_matrix(table, (2, 2), f"{self.name} {group} group code {value} admittance")
+                          for value, table in enumerate(tables)]
+                if not np.array_equal(tables[0], self.open):
+                    raise CompositionError(f"{self.name} {group} group code 0 is not the open array")
+                setattr(self, group, tables)
+        elif self.codes is not None:
             if len(self.codes) != 2 ** count:
                 raise CompositionError(f"{self.name} has {len(self.codes)} code tables, not {2 ** count}")
             self.codes = [_matrix(table, (2, 2), f"{self.name} code {value} admittance")
@@ -209,6 +231,9 @@ class ArrayTable:
             raise CompositionError(f"{self.name} code {value} out of range")
         if self.codes is not None:
             return self.codes[value].copy()
+        if self.low is not None:
+            split = SPLIT[self.name]
+            return self.low[value % 2 ** split] + self.high[value >> split] - self.open
         total = self.open.copy()
         for bit, table in enumerate(self.closed):
             if (value >> bit) & 1:
@@ -219,22 +244,26 @@ class ArrayTable:
         """Admittance with each bit closed alone."""
         if self.codes is not None:
             return [self.codes[1 << bit] for bit in range(bits(self.name))]
+        if self.low is not None:
+            return [self.admittance(1 << bit) for bit in range(bits(self.name))]
         return list(self.closed)
 
     def to_dict(self):
         entry = {"node": ARRAY_NODES[self.name], "open": _pairs(self.open)}
         if self.codes is not None:
             entry["codes"] = [_pairs(table) for table in self.codes]
+        elif self.low is not None:
+            entry["low"] = [_pairs(table) for table in self.low]
+            entry["high"] = [_pairs(table) for table in self.high]
         else:
             entry["closed"] = [_pairs(table) for table in self.closed]
         return entry
 
     @classmethod
     def from_dict(cls, name, data):
-        closed, codes = data.get("closed"), data.get("codes")
-        return cls(name, _values(data["open"]),
-                   closed=[_values(table) for table in closed] if closed is not None else None,
-                   codes=[_values(table) for table in codes] if codes is not None else None)
+        tables = {key: [_values(table) for table in data[key]] if data.get(key) is not None else None
+                  for key in ("closed", "codes", "low", "high")}
+        return cls(name, _values(data["open"]), **tables)
 
 
 def _pairs(value):

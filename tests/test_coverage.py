@@ -405,7 +405,8 @@ def test_array_states_cover_every_code():
     print(f"{len(states)} states for {', '.join(ARRAY_NODES)}")
     for name in TABULATED:
         assert [state[name] for state in states[:2 ** BITS[name]]] == list(range(2 ** BITS[name]))
-    assert [state["rbal"] for state in states[:12]] == [0] + [1 << bit for bit in range(11)]
+    rbal = [state["rbal"] for state in states]
+    assert rbal == list(range(64)) + [high << 6 for high in range(1, 32)]
     banks = array_states(CAPACITORS)
     assert len(banks) == 32
     assert all(set(state) == set(CAPACITORS) for state in banks)
@@ -430,3 +431,22 @@ def test_port_stub_follows_balance_core():
     from kelbal.bench.coverage import stub
 
     assert stub()[0].split()[2:] == subcircuit_ports("balance_core")
+
+
+def test_split_table_adds_its_two_groups():
+    print("split table: each group exact at every code of its own, the two groups' changes add")
+    rng = np.random.default_rng(7)
+    open_table = np.eye(2) * (2e-3 + 1e-4j)
+    low = [open_table] + [open_table + rng.normal(size=(2, 2)) * 1e-4 for _ in range(63)]
+    high = [open_table] + [open_table + rng.normal(size=(2, 2)) * 1e-3 for _ in range(31)]
+    table = ArrayTable("rbal", open_table, low=low, high=high)
+    assert np.allclose(table.admittance(0), open_table)
+    assert np.allclose(table.admittance(37), low[37])
+    assert np.allclose(table.admittance(5 << 6), high[5])
+    assert np.allclose(table.admittance((5 << 6) + 37), low[37] + high[5] - open_table)
+    again = ArrayTable.from_dict("rbal", table.to_dict())
+    assert np.allclose(again.admittance(2047), table.admittance(2047))
+    with pytest.raises(CompositionError, match="low group tables"):
+        ArrayTable("rbal", open_table, low=low[:10], high=high)
+    with pytest.raises(CompositionError, match="no split"):
+        ArrayTable("cbal", open_table, low=low, high=high)

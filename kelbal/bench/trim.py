@@ -9,7 +9,7 @@ import numpy as np
 
 from kelbal import measure
 from kelbal.bench.frontend import BAND, FREQUENCY, ROOT, FrontEnd, environment, log, print_code
-from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, CAPACITORS, TABULATED, ArrayTable, CompositionError,
+from kelbal.coverage import (ARRAY_CODES, ARRAY_NODES, CAPACITORS, SPLIT, TABULATED, ArrayTable, CompositionError,
                              banks_from_tables, bits)
 from kelbal.netlist import NetlistError, net_capacitance, read_subcircuits
 from kelbal.ngspice import SimulationError
@@ -90,15 +90,26 @@ def array_deck(header, netlist, levels, names=tuple(ARRAY_NODES)):
     return "\n".join(lines) + "\n"
 
 
+def split_states(name):
+    """Codes of a split array's runs: its low group at every code, then its high group at every code but 0."""
+    split = SPLIT[name]
+    return list(range(2 ** split)) + [high << split for high in range(1, 2 ** (bits(name) - split))]
+
+
 def array_states(names=tuple(ARRAY_NODES)):
-    """Codes of the array runs: tabulated arrays at every code, the others open and with each bit closed alone."""
-    count = max([2 ** bits(name) for name in names if name in TABULATED] + [1 + bits(name) for name in names])
+    """Codes of the array runs: tabulated arrays at every code, split arrays at every code of each group of bits,
+    the others open and with each bit closed alone."""
+    counts = [2 ** bits(name) if name in TABULATED else len(split_states(name)) if name in SPLIT else 1 + bits(name)
+              for name in names]
     states = []
-    for index in range(count):
+    for index in range(max(counts)):
         state = {}
         for name in names:
             if name in TABULATED:
                 state[name] = index if index < 2 ** bits(name) else 0
+            elif name in SPLIT:
+                codes = split_states(name)
+                state[name] = codes[index] if index < len(codes) else 0
             else:
                 state[name] = 1 << (index - 1) if 1 <= index <= bits(name) else 0
         states.append(state)
@@ -156,6 +167,10 @@ def array_tables(spice, header, netlist, levels, names=tuple(ARRAY_NODES)):
         if name in TABULATED:
             tables[name] = ArrayTable(name, readings[0][name],
                                       codes=[reading[name] for reading in readings[:2 ** bits(name)]])
+        elif name in SPLIT:
+            low = 2 ** SPLIT[name]
+            groups = [reading[name] for reading in readings[:len(split_states(name))]]
+            tables[name] = ArrayTable(name, readings[0][name], low=groups[:low], high=groups[:1] + groups[low:])
         else:
             tables[name] = ArrayTable(name, readings[0][name],
                                       closed=[readings[1 + bit][name] for bit in range(bits(name))])
