@@ -657,3 +657,37 @@ Fix
    entry above). A match of the real part would need a shunt element at the pad as
    well, and it would raise the TX swing on every switch, where device_stress is
    already open at ff_hot.
+
+Composition check and model at the widened network's deep nulls
+---------------------------------------------------------------
+
+Symptom
+   In the clean-clone CI run of commit 55d387f the coverage bench's check of its
+   composition against transistor runs failed at tt, 5.31 degrees against 5 on the TX
+   gain at the transistor trim of antenna vswr20_7, whose null is 95.9 dB deep, so
+   signoff kept no coverage figure at any corner. model_isolation read 2.19 dB at
+   ss_hot against 2 dB. Before the check and the model were run at their corners on the
+   drawn widened network, a first run of the coverage bench at ff_hot also failed its
+   check, 7.96 degrees at the trim of antenna vswr20_1 (68.5 dB).
+
+Cause
+   The ff_hot failure came from R_BAL's composition. Its eleven bits, added one by one
+   from single-bit runs, were 6.6e-5 off the extracted array at code 211, where drain
+   wiring of neighbouring bits couples. The tt failure is a difference of 1.5e-6 of the
+   antenna gain, which 0.006 fF or 7e-8 S at BAL would explain. It did not move with
+   R_BAL tabulated exactly at the checked codes (6.08 degrees), with KLU in place of
+   Sparse, or with tighter DC tolerances, so its source is not found.
+
+   The model's residual is about -54 dB of the antenna gain at ss_hot. Scratch decks at
+   the trimmed code show that each block's table agrees with the block alone within
+   4e-6 (the arrays with their register buffers, and the LNA with its bias), that the
+   model with either the arrays or the LNA swapped for transistors keeps the residual,
+   and that the model and the transistors still differ when the supply and ground
+   bondwires are made ideal. The interaction inside the front end that the tables miss
+   has not been found.
+
+Fix
+   R_BAL is composed from two groups of bits (0 to 5 and 6 to 10), each tabulated at
+   every code of its own, which agrees with the extracted array within 5e-6 and cleared
+   the ff_hot check (0.36 dB and 3.82 degrees). The tt check and model_isolation at
+   ss_hot stay open on the pending list.

@@ -151,6 +151,10 @@ def electrical_table(rows, values, pending):
             raise DatasheetError(f"no row {name} in the configuration")
         row = rows[name]
         entries = values.get(name)
+        if not entries and name in pending:
+            lines.append(f"| {parameter} | {limit_text(row)} | n/a | n/a | {row.get('unit', '')} | | | "
+                         f"{row['figure'].split('.')[0]} | not measured, see below |")
+            continue
         if not entries:
             raise DatasheetError(f"the run printed no value for row {name}")
         typical = [entry[1] for entry in entries if entry[0] == "tt"]

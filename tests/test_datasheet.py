@@ -52,6 +52,8 @@ def test_electrical_table_typical_worst_and_status(monkeypatch):
     assert f"| C | at most 1.98 | 1.8 | 2.009 | V | ff_hot | {arrays} | stress | open, see below |" in lines
     with pytest.raises(DatasheetError):
         datasheet.electrical_table(rows, {"a": values["a"], "b": values["b"]}, set())
+    lines = datasheet.electrical_table(rows, {"a": values["a"], "b": values["b"]}, {"c"})
+    assert lines[-1] == "| C | at most 1.98 | n/a | n/a | V | | | stress | not measured, see below |"
 
 
 def test_stretch_rows_say_so(monkeypatch):
