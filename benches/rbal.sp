@@ -5,8 +5,10 @@
 * Supply
 Vdd vdd 0 dc {vdd}
 
-* Port
-Vport port 0 dc 0 ac 1
+* Port, 0.1 mV above ground as the top level's keeper holds BAL, so that every closed
+* switch has a definite drain; at exactly 0 V the kit's model splits the gate charge by
+* the sign of the solver's rounding
+Vport port 0 dc 1e-4 ac 1
 Rport port bal 50
 
 * Array

@@ -658,36 +658,43 @@ Fix
    well, and it would raise the TX swing on every switch, where device_stress is
    already open at ff_hot.
 
-Composition check and model at the widened network's deep nulls
----------------------------------------------------------------
+Closed R_BAL switches at exactly 0 V
+------------------------------------
 
 Symptom
-   In the clean-clone CI run of commit 55d387f the coverage bench's check of its
-   composition against transistor runs failed at tt, 5.31 degrees against 5 on the TX
-   gain at the transistor trim of antenna vswr20_7, whose null is 95.9 dB deep, so
-   signoff kept no coverage figure at any corner. model_isolation read 2.19 dB at
-   ss_hot against 2 dB. Before the check and the model were run at their corners on the
-   drawn widened network, a first run of the coverage bench at ff_hot also failed its
-   check, 7.96 degrees at the trim of antenna vswr20_1 (68.5 dB).
+   In the clean-clone CI run of commit 55d387f, model_isolation read 2.19 dB at ss_hot
+   against 2 dB, and the coverage bench's check of its composition against transistor
+   runs failed at tt, 5.31 degrees against 5 on the TX gain at the trim of antenna
+   vswr20_7 (a 95.9 dB null), so signoff kept no coverage figure at any corner. A first
+   coverage run at ff_hot had failed its check in the same way (7.96 degrees at a
+   68.5 dB null).
 
 Cause
-   The ff_hot failure came from R_BAL's composition. Its eleven bits, added one by one
-   from single-bit runs, were 6.6e-5 off the extracted array at code 211, where drain
-   wiring of neighbouring bits couples. The tt failure is a difference of 1.5e-6 of the
-   antenna gain, which 0.006 fF or 7e-8 S at BAL would explain. It did not move with
-   R_BAL tabulated exactly at the checked codes (6.08 degrees), with KLU in place of
-   Sparse, or with tighter DC tolerances, so its source is not found.
+   A closed R_BAL switch carries no DC current, so its drain sits at exactly the DC
+   level of its source, give or take the solver's rounding. At 0 V from drain to source
+   the kit's model splits the gate charge by the sign of that rounding: R_BAL at code
+   799 read 1.141910e-2 + 1.290202e-3j S with BAL at +1 nV and 1.140939e-2 +
+   1.211789e-3j S at -1 nV, about 5 fF apart. The model's array copies held BAL at 0 V
+   and the front end left it wherever the solver settled, so the model carried a
+   residual 54 dB under the antenna gain at ss_hot. Bits 9 and 10, whose switches carry
+   a third of their bits, made the step large enough to show. Scratch decks at the
+   trimmed code found it: each block's table agreed with the block alone within 4e-6,
+   the model with the ANT arrays swapped for transistors kept 4e-6, and with the BAL
+   arrays swapped it moved by the whole residual, even with ideal supply and ground
+   bondwires.
 
-   The model's residual is about -54 dB of the antenna gain at ss_hot. Scratch decks at
-   the trimmed code show that each block's table agrees with the block alone within
-   4e-6 (the arrays with their register buffers, and the LNA with its bias), that the
-   model with either the arrays or the LNA swapped for transistors keeps the residual,
-   and that the model and the transistors still differ when the supply and ground
-   bondwires are made ideal. The interaction inside the front end that the tables miss
-   has not been found.
+   R_BAL's composition, added one bit at a time from single-bit runs, was also 6.6e-5
+   off the extracted array at code 211 at ff_hot, where drain wiring of neighbouring
+   bits couples.
 
 Fix
-   R_BAL is composed from two groups of bits (0 to 5 and 6 to 10), each tabulated at
-   every code of its own, which agrees with the extracted array within 5e-6 and cleared
-   the ff_hot check (0.36 dB and 3.82 degrees). The tt check and model_isolation at
-   ss_hot stay open on the pending list.
+   A long PMOS at the top level (w = 0.42 um, l = 15 um, gate at vss) feeds BAL 0.4 to
+   1.1 uA, which holds it about 0.1 mV above vss, so every closed switch has a definite
+   drain. The model bench holds each array copy's port at the front end's own DC level
+   of its node, as the composition already did, and the rbal benches hold their port at
+   0.1 mV. R_BAL is composed from two groups of bits (0 to 5 and 6 to 10), each
+   tabulated at every code of its own, which agrees with the extracted array within
+   5e-6. ``signoff sim`` runs on the drawn core then gave model_isolation 0.026, 0.086
+   and 0.052 dB at tt, ss_hot and ff_hot, and the coverage check at tt 0.57 dB and
+   3.13 degrees. The rbal bench's r_max, whose last digits had followed the same
+   rounding, reads 547.38 ohm at tt.

@@ -11,7 +11,7 @@ import numpy as np
 
 from kelbal import measure, records
 from kelbal.bench.frontend import FREQUENCY, ROOT, FrontEnd, environment, log, print_code
-from kelbal.bench.trim import START, isolation_db, trim
+from kelbal.bench.trim import START, front_end_levels, isolation_db, trim
 from kelbal.model import (EXCITATIONS, FLICKER_HZ, FREQUENCIES, LNA_PINS, MODEL_LEVELS, SOURCE_OHM, ModelError,
                           array_tables, lna_tables, model_cards, noise_terms, osdi_lines)
 from kelbal.ngspice import SimulationError, read_values, run_batch
@@ -67,8 +67,13 @@ def lna_copy(label, excitation, vdd):
     return lines
 
 
-def array_copy(port, drive, vdd):
-    """One array on its own supply and code resistors, driven at its port or its supply."""
+def array_copy(port, drive, vdd, level=0.0):
+    """One array on its own supply and code resistors, driven at its port or its supply.
+
+    The port sits at the front end's own DC level of its node, because a closed R_BAL switch
+    at exactly 0 V from drain to source takes its gate charge split from the sign of the
+    solver's rounding.
+    """
     label = f"{port}_{drive}"
     arrays = {"bal": [("rbal", "rb", 11), ("cbal", "cb", 5), ("cbal_range", "cbr", 2)],
               "ant": [("cant", "ca", 5), ("cant_range", "car", 3)]}[port]
@@ -81,12 +86,12 @@ def array_copy(port, drive, vdd):
             lines.append(f"Xreg_{name}_{label} b{name}_{label} 0 0 vdd_{label} vdd_{label} {name}_{label} {BUFFER}")
             names.append(f"{name}_{label}")
         lines.append(f"X{cell}_{label} {label} 0 vdd_{label} {' '.join(names)} {cell}")
-    lines.append(f"Vport_{label} {label} 0 dc 0 {'ac 1' if drive == 'port' else 'ac 0'}")
+    lines.append(f"Vport_{label} {label} 0 dc {level:.9g} {'ac 1' if drive == 'port' else 'ac 0'}")
     lines.append(f"Vvdd_{label} vdd_{label} 0 dc {vdd} {'ac 1' if drive == 'supply' else 'ac 0'}")
     return lines
 
 
-def block_deck(header, netlist, code, vdd):
+def block_deck(header, netlist, code, vdd, levels):
     """AC of the arrays and of five LNA copies at the code, then the LNA's output noise."""
     lines = ["kelbal blocks at the code in use", f".include {header}", f".include {netlist}", f".include {REGISTER}",
              f"Vdd vdd 0 dc {vdd}",
@@ -94,7 +99,7 @@ def block_deck(header, netlist, code, vdd):
     lines += code_levels(code, vdd)
     for port in ("bal", "ant"):
         for drive in ("port", "supply"):
-            lines += array_copy(port, drive, vdd)
+            lines += array_copy(port, drive, vdd, levels[port])
     for label, excitation in enumerate(EXCITATIONS):
         lines += lna_copy(label, excitation, vdd)
     lines += ["* LNA for noise, inputs in the hybrid's source resistance and outputs in the mixer",
@@ -187,11 +192,11 @@ def run_model(header, cards, folder, sweep=SWEEP, noise=True, name="model"):
     return isolation_db(ant, tx), spectrum
 
 
-def bal_map_deck(header, netlist, code, vdd, variants):
+def bal_map_deck(header, netlist, code, vdd, variants, levels):
     """The BAL arrays driven at their port and their supply, run at each code in turn."""
     lines = ["kelbal BAL arrays over codes", f".include {header}", f".include {netlist}", f".include {REGISTER}"]
     lines += code_levels(code, vdd)
-    lines += array_copy("bal", "port", vdd) + array_copy("bal", "supply", vdd)
+    lines += array_copy("bal", "port", vdd, levels["bal"]) + array_copy("bal", "supply", vdd, levels["bal"])
     control = [".control"]
     current = code
     for label, variant in variants.items():
@@ -207,7 +212,7 @@ def bal_map_deck(header, netlist, code, vdd, variants):
     return "\n".join(lines + control) + "\n"
 
 
-def write_records(target, corner, header, netlist, vdd, code, history, cards, folder):
+def write_records(target, corner, header, netlist, vdd, code, history, cards, folder, levels):
     """Sweep of the model at the code, and at the map corner the code map and the search's path."""
     target = Path(target)
     records.write_csv(target / "code.csv", list(FIELDS), [[getattr(code, name) for name in FIELDS]])
@@ -231,7 +236,7 @@ def write_records(target, corner, header, netlist, vdd, code, history, cards, fo
     variants.update({f"rb{rb}": replace(code, rb=rb) for rb in rbs})
     variants.update({f"cb{cb}": replace(code, cb=cb) for cb in cbs})
     log(f"records: BAL arrays at {len(variants)} codes")
-    text = run_batch(bal_map_deck(header, netlist, code, vdd, variants), folder / "map_blocks", "map_blocks")
+    text = run_batch(bal_map_deck(header, netlist, code, vdd, variants, levels), folder / "map_blocks", "map_blocks")
     tables = {}
     for label in variants:
         currents = {drive: {reading: read_complex(text, f"{label}_{drive}_{reading}") for reading in ("port", "supply")}
@@ -269,6 +274,7 @@ def main():
         code = result.code
         log(f"code {code} after {result.evaluations} evaluations")
         front_end.set_code(code)
+        levels = front_end_levels(front_end)
         ant, _ = front_end.ac("vant", FREQUENCIES)
         tx, _ = front_end.ac("vtx", FREQUENCIES)
         transistor = isolation_db(ant, tx)
@@ -276,7 +282,7 @@ def main():
 
         # Tabulate the blocks at that code and fit the model
         log("block AC and noise runs")
-        text = run_batch(block_deck(header, netlist, code, vdd), folder / "blocks", "blocks")
+        text = run_batch(block_deck(header, netlist, code, vdd, levels), folder / "blocks", "blocks")
         balance, antenna, tables, conversion, noise = read_blocks(text)
         cards = model_cards(balance, antenna, tables, noise)
         (folder / "model_cards.spice").write_text(cards)
@@ -307,7 +313,7 @@ def main():
     if target:
         try:
             write_records(target, os.environ.get("SIGNOFF_CORNER", ""), header, netlist, vdd, code, result.history,
-                          cards, folder)
+                          cards, folder, levels)
         except (SimulationError, ModelError, ValueError, OSError) as exc:
             log(f"records failed: {exc}")
             return 1
