@@ -317,7 +317,7 @@ def main(argv=None):
                 ("NF, transistors / model (dB)", ("transistor_nf_db", "model_nf_db"), "{:.2f} / {:.2f}")]),
             "pad": corner_table(run, "cant", "post.log", [
                 ("C_ANT at code 0 / 31 (pF)", ("c_min_pf", "c_max_pf"), "{:.3f} / {:.3f}"),
-                ("Fixed pad shunt (pF)", ("pad_fixed_pf",), "{:.3f}"),
+                ("Pad wiring (pF)", ("pad_fixed_pf",), "{:.3f}"),
                 ("ANT pad at C_ANT code 0 (pF)", ("pad_code0_pf",), "{:.3f}")], ran_at(run, "cant")),
             "banks": corner_table(run, "cbal_range", "post.log", [
                 ("Coarse C_BAL open (pF)", ("c_off_pf",), "{:.3f}"),

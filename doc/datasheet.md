@@ -12,7 +12,7 @@ capacitor at the antenna pad (C_ANT). A differential common-gate LNA amplifies t
 receive signal into the mixer, a constant-gm reference biases it, and a small sequencer
 brings the front end out of power-down.
 
-Every figure below comes from the `.ci/run` of commit 63f908e on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
+Every figure below comes from the `.ci/run` of commit 86ed278 on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
 
 ## Block diagram
 
@@ -29,8 +29,8 @@ Every figure below comes from the `.ci/run` of commit 63f908e on a clean clone (
 ```
 
 The coil is a lumped model with self-inductances of 1.91 nH (ANT to tap) and 3.76 nH
-(tap to BAL), coupling 0.67 and a Q of 10. The balance arrays (rbal, cbal, cant) are
-drawn as one core. The LNA, bias, coil and sequencer are schematics.
+(tap to BAL), coupling 0.67 and a Q of 10. The balance arrays (rbal, cbal, cbal_range, cant,
+cant_range) are drawn as one core. The LNA, bias, coil and sequencer are schematics.
 
 ## Pins
 
@@ -45,9 +45,11 @@ drawn as one core. The LNA, bias, coil and sequencer are schematics.
 | RST_N | input | Asynchronous reset, active low, returns the sequencer to power-down |
 | PD | input | Power-down request, asynchronous, synchronised on CLK |
 | READY | output | High once the LNA has settled after a wake-up |
-| RB[8:0] | input | R_BAL code, static CMOS levels |
-| CB[4:0] | input | C_BAL code, static CMOS levels |
-| CA[4:0] | input | C_ANT code, static CMOS levels |
+| RB[10:0] | input | R_BAL code, static CMOS levels |
+| CB[4:0] | input | Fine C_BAL code, static CMOS levels |
+| CBR[1:0] | input | Coarse C_BAL code, static CMOS levels |
+| CA[4:0] | input | Fine C_ANT code, static CMOS levels |
+| CAR[2:0] | input | Coarse C_ANT code, static CMOS levels |
 
 ## Operating conditions
 
@@ -74,29 +76,37 @@ its reason.
 
 | Parameter | Limit | Typical | Worst | Unit | Worst at | Simulated | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Isolation at 2.0 GHz, code trimmed at the corner | at least 40 | 68.49 | 61.28 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Isolation at 2.0 GHz, 10 mismatch samples | at least 40 | 70.92 | 64.84 | dB | tt sample 9 | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Worst isolation, 1.94 to 2.06 GHz | at least 30 | 50.07 | 50.07 | dB | tt | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Worst isolation, 1.94 to 2.06 GHz, 10 mismatch samples | at least 30 | 50.62 | 50.03 | dB | tt sample 9 | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Duplex isolation at tt, woken by the sequencer | at least 40 | 58.79 | 58.79 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
-| Duplex isolation at every corner, woken by the sequencer | at least 40 | 58.79 | 54.96 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
-| TX to ANT insertion loss | at most 4 | 3.47 | 3.601 | dB | ss_cold | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Noise figure, ANT to LNA output, at 2.0 GHz | at most 9 | 5.871 | 6.741 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
-| Supply current, active | at most 12 | 8.411 | 8.411 | mA | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
-| Supply current, powered down | at most 5 | n/a | 1.182 | uA | ff_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
-| Wake-up time, pd falling to 1% settling | at most 1000 | 609.9 | 612.3 | ns | ss_cold | extracted arrays, schematic LNA, bias and coil, routed sequencer | wakeup | met |
+| Isolation at 2.0 GHz, code trimmed at the corner | at least 40 | 71.74 | 65.69 | dB | ss_cold | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Isolation at 2.0 GHz, 10 mismatch samples | at least 40 | 69.02 | 65.04 | dB | tt sample 9 | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Worst isolation, 1.94 to 2.06 GHz | at least 30 | 50.52 | 49.21 | dB | ss_cold | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Worst isolation, 1.94 to 2.06 GHz, 10 mismatch samples | at least 30 | 50.31 | 49.62 | dB | tt sample 9 | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Duplex isolation at tt, woken by the sequencer | at least 40 | 55.49 | 55.49 | dB | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
+| Duplex isolation at every corner, woken by the sequencer | at least 40 | 55.49 | 52.12 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | duplex | met |
+| TX to ANT insertion loss | at most 4 | 3.614 | 3.791 | dB | ss_cold | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Noise figure, ANT to LNA output, at 2.0 GHz | at most 9 | 5.791 | 6.663 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | trim | met |
+| Supply current, active | at most 12 | 8.412 | 8.412 | mA | tt | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
+| Supply current, powered down | at most 5 | n/a | 2.387 | uA | ff_hot | extracted arrays, schematic LNA, bias and coil, routed sequencer | supply | met |
+| Wake-up time, pd falling to 1% settling | at most 1000 | 610.3 | 612.3 | ns | ss_cold | extracted arrays, schematic LNA, bias and coil, routed sequencer | wakeup | met |
 | Bias reference after the supply ramps | at least 20 | 51.52 | 35.24 | uA | ss_cold | schematic bias | startup | met |
 | Bias loop return ratio | at most -3 | -5.615 | -5.467 | dB | ff_hot | schematic bias | loops | met |
-| LNA ring 50 to 60 ns after a kick | at most -40 | -133.3 | -125.2 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | stability | met |
-| Largest device voltage with 0 dBm TX | at most 1.98 | 1.827 | 2.009 | V | ff_hot | extracted arrays, schematic LNA, bias and coil | stress | open, see below |
-| R_BAL, lowest | at most 60 | 58.35 | 58.35 | ohm | tt | extracted R_BAL | rbal | met |
-| R_BAL, highest | at least 100 | 108.9 | 108.9 | ohm | tt | extracted R_BAL | rbal | met |
-| R_BAL, largest step from 60 to 100 ohm | at most 0.25 | 0.162 | 0.162 | ohm | tt | extracted R_BAL | rbal | met |
-| C_ANT at code 0 | at most 0.2 | 0.1755 | 0.1755 | pF | tt | extracted C_ANT | cant | met |
-| C_ANT at code 31 | at least 0.6 | 0.6735 | 0.6735 | pF | tt | extracted C_ANT | cant | met |
-| Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz | at most 2 | 0.066 | 0.983 | dB | ff_hot | model beside extracted arrays, schematic LNA, bias and coil | model | met |
-| Share of VSWR 1.5 antennas nulled to 40 dB | at least 0.9 | 0.3125 | 0.125 |  | ff_hot | composed from extracted arrays, schematic LNA, bias and coil | coverage | stretch goal, not met yet |
-| Share of VSWR 2.0 antennas nulled to 40 dB | at least 0.8 | 0 | 0 |  | tt | composed from extracted arrays, schematic LNA, bias and coil | coverage | stretch goal, not met yet |
+| LNA ring 50 to 60 ns after a kick | at most -40 | -133.2 | -125.1 | dB | ss_hot | extracted arrays, schematic LNA, bias and coil | stability | met |
+| Largest device voltage with 0 dBm TX | at most 1.98 | 1.865 | 2.053 | V | ff_hot | extracted arrays, schematic LNA, bias and coil | stress | open, see below |
+| R_BAL, lowest | at most 60 | 29.86 | 29.86 | ohm | tt | extracted R_BAL | rbal | met |
+| R_BAL, highest | at least 100 | 547.4 | 547.4 | ohm | tt | extracted R_BAL | rbal | met |
+| R_BAL, largest step from 60 to 100 ohm | at most 0.25 | 0.1554 | 0.1554 | ohm | tt | extracted R_BAL | rbal | met |
+| R_BAL at its top code, every corner | at most 38.2 | 29.86 | 37.65 | ohm | ss_hot | extracted R_BAL | rbal_reach | met |
+| R_BAL at code 0, every corner | at least 211.2 | 547.4 | 494.3 | ohm | ff_hot | extracted R_BAL | rbal_reach | met |
+| C_ANT at code 0 | at most 0.2 | 0.1594 | 0.1594 | pF | tt | extracted C_ANT | cant | met |
+| C_ANT at code 31 | at least 0.6 | 0.6736 | 0.6736 | pF | tt | extracted C_ANT | cant | met |
+| Coarse C_BAL, largest step | at most 0.18 | 0.1539 | 0.1744 | pF | ss_cold | extracted coarse C_BAL | cbal_range | met |
+| Coarse C_BAL, span | at least 0.37 | 0.4572 | 0.3991 | pF | ff_hot | extracted coarse C_BAL | cbal_range | met |
+| Coarse C_BAL, all bits open | at most 0.05 | 0.04154 | 0.04435 | pF | ss_cold | extracted coarse C_BAL | cbal_range | met |
+| Coarse C_ANT, smallest step | at least 0.2 | 0.2485 | 0.2162 | pF | ff_hot | extracted coarse C_ANT | cant_range | met |
+| Coarse C_ANT, largest step | at most 0.35 | 0.2513 | 0.2854 | pF | ss_cold | extracted coarse C_ANT | cant_range | met |
+| Coarse C_ANT, span | at least 1.4 | 1.748 | 1.521 | pF | ff_hot | extracted coarse C_ANT | cant_range | met |
+| Model against transistors, isolation at 2.0 GHz plus and minus 60 MHz | at most 2 | 0.026 | 0.086 | dB | ss_hot | model beside extracted arrays, schematic LNA, bias and coil | model | met |
+| Share of VSWR 1.5 antennas nulled to 40 dB | at least 0.9 | 1 | 1 |  | tt | composed from extracted arrays, schematic LNA, bias and coil | coverage | met |
+| Share of VSWR 2.0 antennas nulled to 40 dB | at least 0.8 | 1 | 1 |  | tt | composed from extracted arrays, schematic LNA, bias and coil | coverage | met |
 | Sequencer bench failures | at most 0 | 0 | 0 |  | one run | RTL and synthesised gates | seqbench | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 |  | one run | RTL and synthesised gates | seqbench | met |
 | Sequencer setup slack, slow and fast corners | at least 0 | 8.814 | 8.814 | ns | one run | routed sequencer | seqflow | met |
@@ -140,6 +150,25 @@ per point without mismatch samples, with the arrays from their capacitance extra
 and the LNA, bias and coil as schematics. Every point is listed in "Loss coefficient at
 BAL" beside this datasheet.
 
+Before the widened network was drawn, its schematic was checked against that budget.
+R_BAL's new bits add 41 to 48 fF at BAL and the coarse C_BAL bank leaves 38 to 45 fF
+when open, 80 to 94 fF together over the four corners. The trim bench ran on the
+schematic of every block, with both coarse banks at code 0 and the core's wiring
+estimated as 30 fF more at BAL and ANT than the pads carry (a scratch copy of the pads
+subcircuit), once at each corner (`signoff sim` of the trim bench, no mismatch samples,
+on the netlists of commit 46b2150):
+
+| Corner | tx_loss (dB) | R_BAL / C_BAL / C_ANT code | Isolation (dB) |
+|---|---|---|---|
+| tt | 3.544 | 632 / 2 / 11 | 81.9 |
+| ss_cold | 3.632 | 675 / 0 / 7 | 71.5 |
+| ss_hot | 3.606 | 804 / 0 / 6 | 74.6 |
+| ff_hot | 3.450 | 590 / 1 / 14 | 68.5 |
+
+Every corner stayed under 3.85 dB, so the TX port's series inductor that the budget
+held in reserve was not needed. The extracted figures are in the table of electrical
+characteristics.
+
 ## Junctions under the TX tone
 
 Open C_BAL and C_ANT switches hold their drains a threshold below vdd, so their
@@ -154,10 +183,10 @@ powered down, beside the largest device voltage:
 
 | Corner | Largest device voltage (V) | Largest forward junction voltage (V) |
 |---|---|---|
-| tt | 1.827 | 0.238 |
-| ss_cold | 1.646 | 0.237 |
-| ss_hot | 1.656 | 0.236 |
-| ff_hot | 2.009 | 0.238 |
+| tt | 1.865 | 0.238 |
+| ss_cold | 1.678 | 0.236 |
+| ss_hot | 1.694 | 0.237 |
+| ff_hot | 2.053 | 0.238 |
 
 ## Typical curves
 
@@ -178,43 +207,84 @@ use, and again when the antenna changes. The search that Kelbal uses works on th
 bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 2.0 GHz, which is close to linear in the R_BAL conductance and the two capacitances:
 
-1. Measure the antenna gain once at a start code (R_BAL 256, C_BAL 8, C_ANT 16).
-2. Probe each array a few codes away, and take Newton steps on the signed error, aimed
-   at the lowest C_BAL code that keeps C_ANT at least 2 LSB inside its range.
-3. Try the lattice codes predicted to reach 55 dB, least C_BAL first.
-4. Take the least C_BAL at which a tried code reaches 55 dB, and search R_BAL and C_ANT
-   within 2 LSB and C_BAL up to 2 LSB above it. The deepest code found there is the
-   result.
+1. Measure the capacitor banks alone at every code (fine C_BAL and C_ANT, coarse C_BAL
+   and C_ANT), which gives their capacitance tables at the corner.
+2. Measure the antenna gain once at a start code (R_BAL 600, fine C_BAL 8, fine C_ANT
+   16, both coarse banks at 0).
+3. Probe each fine array a few codes away, and take Newton steps on the signed error,
+   aimed at the lowest C_BAL that keeps the fine C_ANT at least 2 LSB inside its range.
+   The coarse codes follow from that linear null through the tables: the lowest coarse
+   code whose fine code then lands 2 LSB inside its range.
+4. Try the lattice codes predicted to reach 55 dB, least capacitance at BAL (fine and
+   coarse together) first.
+5. Take the least capacitance at BAL at which a tried code reaches 55 dB, and search
+   R_BAL and the fine C_ANT within 2 LSB and the fine C_BAL up to 2 LSB above it. The
+   deepest code found there is the result.
 
 Only C_ANT - k C_BAL is set by the antenna, so several codes null the bridge, and each
 step of C_BAL up with k times as much at C_ANT puts more capacitance on both coil ends
 and costs insertion loss. The search therefore keeps the least capacitance at BAL that
 still gives 55 dB, the stretch isolation plus 10 dB for drift until the next trim. Where
 no code reaches 55 dB, a search of two codes on each array around the best code
-finishes, and the deepest code is returned.
+finishes, and the deepest code is returned. A coarse step is smaller than the fine span
+beside it, so a code that combines the two is not monotonic: where a fine code ends
+within 2 LSB of its end, the neighbouring coarse code is searched as well, and a null is
+called out of range only beyond the ends of the whole coarse and fine range. For the
+50 ohm antenna both coarse banks stay at code 0.
 
 It stops after at most 80 evaluations and always returns a code. Where that code
 sits at the end of an array and the null lies beyond that end, the search also says so,
 and you judge the code by its own isolation, because a code that gives 43 dB is still
 usable. The codes that it chose on the extraction are these:
 
-| Corner | R_BAL / C_BAL / C_ANT code | Search evaluations | Isolation at 2.0 GHz (dB) |
+| Corner | R_BAL / C_BAL coarse, fine / C_ANT coarse, fine | Search evaluations | Isolation at 2.0 GHz (dB) |
 |---|---|---|---|
-| tt | 151 / 0 / 13 | 25 | 68.5 |
-| ss_cold | 219 / 2 / 10 | 24 | 71.7 |
-| ss_hot | 285 / 0 / 8 | 23 | 61.3 |
-| ff_hot | 73 / 2 / 20 | 25 | 76.1 |
+| tt | 623 / 0, 0 / 0, 10 | 19 | 71.7 |
+| ss_cold | 672 / 0, 3 / 0, 9 | 23 | 65.7 |
+| ss_hot | 799 / 0, 1 / 0, 7 | 23 | 67.5 |
+| ff_hot | 572 / 0, 1 / 0, 15 | 19 | 68.1 |
 
-## Antenna pad
+## Antenna pad and coarse banks
 
-The ANT pad carries one fixed MIM shunt and the pad's own wiring beside the C_ANT array,
-so the capacitance that the antenna sees at the pad is larger than C_ANT's span alone.
-C_ANT at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0
-are these (cant bench, which runs at tt, the corner of the C_ANT span rows):
+Two coarse banks widen the balance network beside the fine arrays: a 2-bit bank of
+160 fF MIM units at BAL (cbal_range) and a 3-bit bank of 300 fF units at the ANT pad
+(cant_range). Each coarse step is smaller than the span of the fine array beside it, so
+the fine code fills every gap. An open coarse switch leaves part of its unit on the node,
+and that residue costs TX loss at every antenna, so the banks sit at code 0 for the
+50 ohm antenna. The banks at each corner (cbal_range and cant_range benches, on their
+capacitance extraction):
+
+| Corner | Coarse C_BAL open (pF) | Coarse C_BAL steps (pF) | Coarse C_BAL span (pF) | Coarse C_BAL Q at code 3 |
+|---|---|---|---|---|
+| tt | 0.042 | 0.151 to 0.154 | 0.457 | 9.9 |
+| ss_cold | 0.044 | 0.172 to 0.174 | 0.519 | 8.7 |
+| ss_hot | 0.044 | 0.168 to 0.171 | 0.507 | 5.6 |
+| ff_hot | 0.039 | 0.132 to 0.134 | 0.399 | 10.9 |
+
+| Corner | Coarse C_ANT open (pF) | Coarse C_ANT steps (pF) | Coarse C_ANT span (pF) | Coarse C_ANT Q at code 7 |
+|---|---|---|---|---|
+| tt | 0.449 | 0.249 to 0.251 | 1.748 | 38.0 |
+| ss_cold | 0.489 | 0.282 to 0.285 | 1.986 | 33.9 |
+| ss_hot | 0.488 | 0.282 to 0.284 | 1.982 | 21.8 |
+| ff_hot | 0.417 | 0.216 to 0.219 | 1.521 | 41.8 |
+
+The coarse C_ANT bank's open residue takes the place of most of the ANT pad's former
+fixed shunt. A 0.08 pF MIM and the pad's estimated 80 fF of wiring hold the rest. C_ANT
+at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0 are
+these (cant bench, which runs at tt, the corner of the C_ANT span rows):
 
 | Corner | C_ANT at code 0 / 31 (pF) | Fixed pad shunt (pF) | ANT pad at C_ANT code 0 (pF) |
 |---|---|---|---|
-| tt | 0.176 / 0.674 | 0.368 | 0.543 |
+| tt | 0.159 / 0.674 | 0.080 | 0.239 |
+
+The whole ANT pad, with C_ANT at code 0, at each coarse C_ANT code (pF):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.689 | 0.938 | 1.189 | 1.437 | 1.689 | 1.938 | 2.188 | 2.437 |
+| ss_cold | 0.740 | 1.023 | 1.308 | 1.590 | 1.876 | 2.159 | 2.443 | 2.725 |
+| ss_hot | 0.738 | 1.021 | 1.305 | 1.587 | 1.872 | 2.154 | 2.438 | 2.720 |
+| ff_hot | 0.646 | 0.863 | 1.082 | 1.298 | 1.517 | 1.734 | 1.952 | 2.168 |
 
 ## Antenna coverage
 
@@ -229,16 +299,13 @@ worst isolation are these:
 
 | Corner | VSWR 1.5, share at 40 dB | VSWR 1.5, worst (dB) | VSWR 2.0, share at 40 dB | VSWR 2.0, worst (dB) |
 |---|---|---|---|---|
-| tt | 0.312 | 22.7 | 0.000 | 13.6 |
-| ss_cold | 0.500 | 27.7 | 0.000 | 15.8 |
-| ss_hot | 0.500 | 27.6 | 0.000 | 17.4 |
-| ff_hot | 0.125 | 18.5 | 0.000 | 11.6 |
+| tt | 1.000 | 59.5 | 1.000 | 61.7 |
+| ss_cold | 1.000 | 57.4 | 1.000 | 57.3 |
+| ss_hot | 1.000 | 61.7 | 1.000 | 60.4 |
+| ff_hot | 1.000 | 62.2 | 1.000 | 43.0 |
 
 The map shows the isolation that the trim reaches over the Smith chart out to VSWR 3,
-from the same composition, with the two circles marked. The present balance network
-spans about 58 to 109 ohm and 0.87 pF between the coil ends, which nulls the 50 ohm
-antenna at every corner but little of either circle. The figures are stretch goals that
-gate nothing yet.
+from the same composition, with the two circles marked.
 
 ![Isolation reached over the Smith chart](plots/coverage.png)
 
@@ -261,10 +328,10 @@ their final values:
 
 | Corner | Bias reference (ns) | LNA tail (ns) | Output tone (ns) | Wake-up (ns) |
 |---|---|---|---|---|
-| tt | 428 | 610 | 481 | 610 |
-| ss_cold | 461 | 612 | 499 | 612 |
-| ss_hot | 428 | 577 | 483 | 577 |
-| ff_hot | 426 | 580 | 511 | 580 |
+| tt | 428 | 610 | 482 | 610 |
+| ss_cold | 461 | 612 | 495 | 612 |
+| ss_hot | 428 | 578 | 483 | 578 |
+| ff_hot | 426 | 580 | 508 | 580 |
 
 ![Wake-up at tt](plots/wakeup.png)
 
@@ -279,10 +346,10 @@ sweeps. Outside 1.94 to 2.06 GHz it extrapolates its tables.
 
 | Corner | Transistors at 1.94 / 2.06 GHz (dB) | Model at 1.94 / 2.06 GHz (dB) | Error (dB) | NF, transistors / model (dB) |
 |---|---|---|---|---|
-| tt | 52.5 / 50.1 | 52.5 / 50.1 | 0.07 | 5.87 / 5.68 |
-| ss_cold | 51.2 / 50.8 | 51.1 / 50.8 | 0.09 | 5.17 / 5.08 |
-| ss_hot | 51.9 / 50.4 | 51.4 / 49.6 | 0.80 | 6.74 / 6.62 |
-| ff_hot | 50.9 / 51.4 | 50.8 / 50.4 | 0.98 | 6.66 / 6.41 |
+| tt | 51.0 / 50.5 | 51.0 / 50.5 | 0.03 | 5.79 / 5.73 |
+| ss_cold | 49.2 / 51.8 | 49.2 / 51.8 | 0.03 | 5.09 / 5.13 |
+| ss_hot | 50.3 / 51.6 | 50.4 / 51.5 | 0.09 | 6.66 / 6.67 |
+| ff_hot | 51.1 / 50.3 | 51.1 / 50.3 | 0.05 | 6.57 / 6.44 |
 
 ## Drawn core
 

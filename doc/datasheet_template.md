@@ -208,10 +208,15 @@ capacitance extraction):
 
 {{banks}}
 
-The coarse C_ANT bank's open residue takes the place of most of the ANT pad's former
-fixed shunt. A 0.08 pF MIM and the pad's estimated 80 fF of wiring hold the rest. C_ANT
-at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0 are
-these (cant bench, which runs at tt, the corner of the C_ANT span rows):
+The coarse C_BAL switches are as wide as the bank's 50 fF open residue allows, so their
+closed Q (the last column of the first table) sits near 10 at tt and ff_hot and falls at
+the slow corners, under the floor of 10 that the plan sets (signoff/pending). That Q
+costs loss only at the mismatched antennas that use the bank.
+
+The coarse C_ANT bank's open residue takes the place of the ANT pad's former fixed MIM
+shunt, so the pad carries only its estimated 80 fF of wiring beside the two banks. C_ANT
+at its end codes, the pad's wiring, and their sum at C_ANT code 0 are these (cant bench,
+which runs at tt, the corner of the C_ANT span rows):
 
 {{pad}}
 
