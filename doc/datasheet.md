@@ -268,12 +268,17 @@ capacitance extraction):
 | ss_hot | 0.488 | 0.282 to 0.284 | 1.982 | 21.8 |
 | ff_hot | 0.417 | 0.216 to 0.219 | 1.521 | 41.8 |
 
-The coarse C_ANT bank's open residue takes the place of most of the ANT pad's former
-fixed shunt. A 0.08 pF MIM and the pad's estimated 80 fF of wiring hold the rest. C_ANT
-at its end codes, the fixed shunt with its wiring, and their sum at C_ANT code 0 are
-these (cant bench, which runs at tt, the corner of the C_ANT span rows):
+The coarse C_BAL switches are as wide as the bank's 50 fF open residue allows, so their
+closed Q (the last column of the first table) sits near 10 at tt and ff_hot and falls at
+the slow corners, under the floor of 10 that the plan sets (signoff/pending). That Q
+costs loss only at the mismatched antennas that use the bank.
 
-| Corner | C_ANT at code 0 / 31 (pF) | Fixed pad shunt (pF) | ANT pad at C_ANT code 0 (pF) |
+The coarse C_ANT bank's open residue takes the place of the ANT pad's former fixed MIM
+shunt, so the pad carries only its estimated 80 fF of wiring beside the two banks. C_ANT
+at its end codes, the pad's wiring, and their sum at C_ANT code 0 are these (cant bench,
+which runs at tt, the corner of the C_ANT span rows):
+
+| Corner | C_ANT at code 0 / 31 (pF) | Pad wiring (pF) | ANT pad at C_ANT code 0 (pF) |
 |---|---|---|---|
 | tt | 0.159 / 0.674 | 0.080 | 0.239 |
 
