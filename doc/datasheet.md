@@ -298,8 +298,8 @@ coverage bench composes the small-signal front end at 2.0 GHz from one AC run of
 front end with ports in place of the arrays and the extracted arrays' admittances with
 each bit open and closed, then trims it against 16 antennas on each of the VSWR 1.5 and
 2.0 circles (at the board end of the 1 nH bondwire). It checks the composition against
-transistor trims at tt and ff_hot, at three antennas at the ends of the arrays and at the
-50 ohm antenna's deep null, within 1 dB and 5 degrees. The share of each circle that reaches 40 dB and its
+transistor trims at tt and ff_hot, at the antenna that needs the highest R_BAL, the two
+capacitance extremes and the 50 ohm antenna, within 1 dB and 5 degrees. The share of each circle that reaches 40 dB and its
 worst isolation are these:
 
 | Corner | VSWR 1.5, share at 40 dB | VSWR 1.5, worst (dB) | VSWR 2.0, share at 40 dB | VSWR 2.0, worst (dB) |
