@@ -213,9 +213,8 @@ netlist, the benches and their measurements, the datasheet's curves, and trims o
 extracted front end against antennas other than 50 ohm), and one reviewer who had no
 part in the design read the netlists and benches for figures that could pass while the
 circuit fails. The plan for the widened balance network was then reviewed on its own
-(findings 26 to 30). Findings 26 to 29 belong to the widened network, which is not built
-yet, so their rows name the test or run planned for them. The coverage bench meets
-finding 30 already. The runs named below are ``signoff
+(findings 26 to 30). Findings 26 to 29 are built in the fourth release's part 3, and
+their rows name the clean-clone CI run of commit 86ed278 unless they say otherwise. The runs named below are ``signoff
 sim`` runs of the fourth release's benches on the drawn arrays' extraction unless the
 row names the CI run.
 
@@ -320,39 +319,43 @@ row names the CI run.
        VSWR 2.0 needs 41.6 to 192 ohm, and a 190 ohm base leaves 4 of 16 phases out of
        range.
      - high
-     - In the plan: 11 bits of the same 64 kohm LSB spanning 42 to 192 ohm at every
-       corner with 10% margin, the new bits' carries outside 60 to 100 ohm at tt or
-       matched to 0.3%. Not built in this release.
-     - Not yet covered. Planned: rbal bench (locked rows at tt) and the coverage bench
-       at ff_hot and ss_hot, which prints the out-of-range trims on each circle today
+     - R_BAL has 11 bits of the same 64 kohm LSB on a 580 ohm base. Bit 9's carry sits at
+       102 to 104 ohm and bit 10's at 56 ohm at tt, both outside 60 to 100 ohm. The new
+       bits' switches are a third of their bits, which keeps the capacitance that they
+       add at BAL at 41 to 48 fF on the schematic.
+     - rbal bench at tt (step 0.155 ohm, span 29.9 to 547 ohm); rbal_reach bench at
+       every corner (rows at most 38.2 and at least 211.2 ohm: 37.6 ohm at ss_hot and
+       494 ohm at ff_hot at worst); coverage bench, no out-of-range trim at ss_hot
    * - 27
      - Adding nominal coarse values to measured fine spans leaves out the off residue
        and the low MIM at ff_hot, so 17 to 21% of the VSWR 2.0 circle is lost.
      - high
-     - In the plan: cant_range (3 bits) and cbal_range (2 bits) budgeted as on minus
-       off at ff_hot with 20% margin. Not built in this release.
-     - Not yet covered. Planned: cbal_range and cant_range benches at every corner and
-       the coverage bench at ff_hot
+     - cant_range (3 bits of 300 fF units) and cbal_range (2 bits of 160 fF units),
+       measured as on minus off on their extraction at every corner.
+     - cbal_range and cant_range benches at every corner (largest C_BAL step 0.174 pF,
+       C_BAL span 0.399 pF and C_ANT span 1.52 pF at ff_hot, C_ANT steps 0.216 to
+       0.285 pF); coverage bench at ff_hot (both shares 1)
    * - 28
      - Mid-range coarse codes add 0.17 to 0.46 dB of insertion loss at the 50 ohm
        antenna against the margin that remains.
      - high
-     - In the plan: the 50 ohm antenna balances with both coarse banks at code 0, at
-       most 0.1 pF more off capacitance at BAL, and cant_range's residue in place of
-       the fixed pad shunt. Not built in this release. The margin is now 0.09 dB at
-       ss_hot, where the trim takes a deeper null on the high-capacitance branch
-       (tx_loss 3.907 dB in the CI run of commit 55419d6).
-     - Not yet covered. Planned: trim bench (tx_loss) at every corner with the banks at
-       code 0, checked on the schematic before drawing
+     - The 50 ohm antenna balances with both coarse banks at code 0. cant_range's open
+       residue replaces the pad MIM. The drawn core adds 75 to 85 fF at BAL with every
+       bit open over the old core (0.288 pF at ss_hot against 0.203 pF), within the
+       100 fF budget, after a first drawing added 161 fF (doc/failures.rst).
+     - Trim bench on the schematic before drawing (3.45 to 3.63 dB, datasheet, Insertion
+       loss budget); trim bench on the extraction, tx_loss 3.61, 3.79, 3.70 and 3.57 dB
+       with both banks at code 0; balance_core row (c_bal_open at most 0.30 pF)
    * - 29
      - A composite coarse and fine code is not monotonic, so a Newton pair across a
        coarse step sees the wrong slope and a reachable null is reported out of range.
      - medium
-     - In the plan: coarse and fine codes as separate coordinates with a table for each
-       bank, the neighbouring coarse code retried near a fine end, out of range only at
-       the ends of the whole range. Not built in this release.
-     - Not yet covered. Planned: synthetic search tests with the null across a coarse
-       step and just past the composite end
+     - Coarse and fine codes are separate coordinates with each bank's table at the
+       corner, the neighbouring coarse code is retried near a fine end, and out of range
+       is flagged only at the ends of the whole range.
+     - tests/test_trim.py (nulls across each coarse step, a fine end that only the retry
+       leaves, nulls just past the composite tops); coverage bench, 16 VSWR 2.0 trims a
+       corner with one out of range at ff_hot
    * - 30
      - Checking the composed coverage against transistor trims by isolation alone
        fails spuriously, and a check at tt alone never looks at ff_hot or the range
@@ -376,8 +379,8 @@ commit 84e3aeb, the composition, the register buffers, the stability bench and t
 coverage map), and the plan for the drawn LNA and bias was given to one reviewer with
 the specification and the built netlists, who worked cases by hand and with small
 numerical models. A later clean-clone CI run on a slower machine gave finding 38.
-Findings 35 and 36 belong to the drawn LNA and bias, which are not built yet, so their
-rows name the test or run planned for them. The runs named below are ``signoff sim``
+Finding 35 and the LNA and bias part of finding 36 belong to the drawn LNA and bias,
+which are not built yet, so their rows name the test or run planned for them. The runs named below are ``signoff sim``
 runs of the fourth release's part 2 on the drawn arrays' extraction unless the row names
 the CI run.
 
@@ -440,11 +443,11 @@ the CI run.
        added at BAL with the code searched again and by closed fine bits along the line
        of nulls: 0.21 to 0.28 dB per 0.1 pF at BAL. The new fixed capacitance at BAL
        that keeps tx_loss at or under 3.85 dB at every corner is 100 fF, set by
-       ss_cold, and the datasheet's loss budget gives it. The check with the budget as
-       capacitors on the schematic belongs to the widened network, which is not built
-       yet.
+       ss_cold, and the datasheet's loss budget gives it. The widened network was checked
+       against it on the schematic before drawing and kept within it as drawn.
      - ``make loss`` (doc/loss_coefficient.rst, 24 points at four corners); datasheet,
-       Insertion loss budget
+       Insertion loss budget (the schematic check); trim bench of the CI run of commit
+       86ed278 (tx_loss 3.79 dB at ss_cold at worst)
    * - 35
      - The noise figure is judged with no gate resistance, because the kit's nfet has
        rgatemod = 0 and the extraction is capacitance only.
@@ -457,9 +460,12 @@ the CI run.
      - The example faults for the drawn LNA and bias change a connection or a size,
        which LVS catches, so they test no row.
      - medium
-     - In the plan: an LVS-clean slip that the LNA's gain row catches, and for the bias
-       one that LVS catches, said as such. Not built in this release.
-     - Not yet covered. Planned: the faults check of lna_core and bias
+     - The coarse C_BAL bank carries the same kind of fault: a grounded metal 2 plate
+       under its capacitors, which LVS passes and the bank's c_off row catches. The LNA's
+       and the bias's belong to the fifth release and are not built.
+     - cbal_range configuration's faults check in the CI run of commit 86ed278 (c_off
+       0.056 to 0.062 pF at every corner against 0.05 pF); planned: the faults check of
+       lna_core and bias
    * - 37
      - Magic extracts every finger as its own MOS, so each transient carried 402 array
        fingers, and the coarse banks and the drawn LNA and bias would add more.
