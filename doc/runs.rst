@@ -1,32 +1,34 @@
 Sign-off runs
 =============
 
-The figures of the README and the datasheet come from the ``.ci/run`` of commit 63f908e
+The figures of the README and the datasheet come from the ``.ci/run`` of commit 86ed278
 on a clean clone on 2026-12-21, except where a section names another run.
 
 The run behind the figures
 --------------------------
 
 The run was made on a clean clone with ../shared beside it and an empty HOME. It built
-the sequencer (Yosys and the OpenROAD flow), the register buffer, the GDS of the balance
-core, the arrays' merged-finger netlists and the OpenVAF model, ran the 386 Python tests
-and signed off every configuration:
+the sequencer (Yosys and the OpenROAD flow), the register buffer, the GDS of the five
+arrays and of the balance core, their merged-finger netlists and the OpenVAF model, ran
+the 468 Python tests and signed off every configuration:
 
-* each array's DRC in KLayout and Magic, its LVS and its row on the extraction
+* each array's and the assembled core's DRC in KLayout and Magic, their LVS and their
+  row on the extraction (signoff/rbal.toml, cbal.toml, cbal_range.toml, cant.toml,
+  cant_range.toml and balance_core.toml)
 * every row of signoff/kelbal.toml at its corners, with the trim bench's ten seeded
   mismatch samples at tt and the coverage bench's transistor check at tt and ff_hot
 * the model bench, the sequencer's bench, its reset test and its flow
 * the planted faults
 
-The run simulates the three arrays from their capacitance extraction, with Magic's
+The run simulates the five arrays from their capacitance extraction, with Magic's
 parallel fingers merged into one instance with m and mult (``make merged``), the LNA,
-bias and coil as schematics and the sequencer as its routed netlist. Every code and enable pin is
-driven from a kit buffer (sky130_fd_sc_hd__buf_2) on the chip's own vdd and vss, as the
-radio's register would drive them. Every bench carries the antenna and supply bondwires,
-the three downbonds and the switches' own parasitics.
+bias and coil as schematics and the sequencer as its routed netlist. Every code and
+enable pin is driven from a kit buffer (sky130_fd_sc_hd__buf_2) on the chip's own vdd
+and vss. Every bench carries the antenna and supply bondwires, the three downbonds and
+the switches' own parasitics.
 
-The run ended exit 0 with SIGNOFF PASS for rbal, cbal and cant and SIGNOFF OPEN for
-kelbal (25 of 26 spec items, faults 3 of 3 caught). Every row was met except
+The run ended exit 0 with SIGNOFF PASS for the five arrays and balance_core and SIGNOFF
+OPEN for kelbal (35 of 36 spec items, faults 3 of 3 caught). Every row was met except
 device_stress at ff_hot, which is on the pending list.
 
 Notes on the figures
@@ -35,50 +37,38 @@ Notes on the figures
 Trim codes
 ~~~~~~~~~~
 
-The trim search chose R_BAL codes 151, 219, 285 and 73 (of 511), C_BAL codes 0, 2, 0
-and 2 (of 31) and C_ANT codes 13, 10, 8 and 20 (of 31) at tt, ss_cold, ss_hot and
-ff_hot, in 23 to 25 evaluations, and no trim ended out of range. Several pairs of C_BAL
-and C_ANT codes null the bridge, because only C_ANT - k C_BAL is fixed, and the search
-takes the least C_BAL at which a code reaches 55 dB, then the deepest code within 2 LSB
-of it. In the run of commit 55419d6 the search kept the deepest null it found, which at
-ss_hot lay on the branch with more capacitance at both coil ends (C_BAL 17 and C_ANT 19,
-63.4 dB and 3.91 dB of insertion loss). With the least-loss code the insertion loss is
-3.47 to 3.60 dB over the corners, and ss_cold now sets the worst. The ten mismatch
-samples at tt took C_BAL 0 (nine samples) or 2.
+The trim search chose R_BAL codes 623, 672, 799 and 572 (of 2047), fine C_BAL codes 0,
+3, 1 and 1 and fine C_ANT codes 10, 9, 7 and 15 (of 31) at tt, ss_cold, ss_hot and
+ff_hot, with both coarse banks at code 0, in 19 to 23 evaluations, and no trim ended out
+of range. The ten mismatch samples at tt took fine C_BAL 0 to 2 and the coarse banks at
+0. Only C_ANT - k C_BAL is fixed by the antenna, so the search takes the least
+capacitance at BAL at which a code reaches 55 dB, then the deepest code within 2 LSB of
+it.
 
 Extracted wiring and the pad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extraction adds 51.5 fF of wiring at BAL (R_BAL and C_BAL) and 55.9 fF at ANT (C_ANT)
-inside the core (trim bench, wire_bal_ff and wire_ant_ff). The top level keeps its
-estimates for the pads and the routing outside the core (80 fF at ANT, 30 fF at BAL).
-The ANT pad carries one fixed 0.29 pF MIM beside that 80 fF, 0.368 pF in all at tt, and
-0.543 pF with C_ANT at code 0 (cant bench).
-
-Figures that no row judges
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Some figures miss limits at corners where no row judges them. The active current is
-12.57 mA at ff_hot, where the LNA tail follows the higher reference current (the limit
-is given at tt). On the extraction the largest R_BAL step is 0.222 ohm at ss_hot and
-0.332 ohm at ff_hot, and C_ANT spans 0.165 to 0.573 pF at ff_hot (``signoff sim`` rbal
-and cant runs of the drawn arrays at those corners in the third release). Both limits
-are given at tt. The larger steps at the hot corners come largely from the transistor
-model's capacitance of an open switch held at exactly 0 V, which changes with the sign
-of a tiny drain offset from code to code (doc/design_review.rst, finding 18).
+Extraction adds 50.0 fF of wiring at BAL (R_BAL and C_BAL) and 56.0 fF at ANT (C_ANT)
+inside the fine arrays (trim bench, wire_bal_ff and wire_ant_ff). The coarse banks' own
+wiring is part of their tables. The top level keeps its estimates for the pads and the
+routing outside the core (80 fF at ANT, 30 fF at BAL). The ANT pad carries no MIM: the
+coarse C_ANT bank's open residue (0.417 to 0.489 pF over the corners) is its fixed
+shunt, and the whole pad reads 0.646 to 0.740 pF with both C_ANT banks at code 0
+(cant_range bench). A keeper PMOS from vdd holds BAL about 0.1 mV above vss
+(doc/failures.rst), which adds 0.4 to 1.1 uA to the supply current, and the
+powered-down current reads 2.387 uA at ff_hot.
 
 Device voltages
 ~~~~~~~~~~~~~~~
 
 The device_stress row is the project's own. The largest gate-drain, gate-source,
 drain-source or reverse junction voltage of any balance switch or LNA transistor with
-the 0 dBm TX on, active and powered down, must stay within 1.98 V, so that no RF swing
-adds to the supply across a 1.8 V device. It is met at tt, ss_cold and ss_hot. At
-ff_hot its best figure is 2.0087 V, and it stays on the pending list
-(doc/failures.rst). The supply itself is 1.98 V there, the chip's own vdd to vss peaks
-a few mV above it with the TX on, and a closed R_BAL switch, whose gate sits at vdd,
-adds the RF swing of its drain. Driving the pins from the chip's own supply moved it by
-less than 1 mV. At the least-loss code (R_BAL 73, C_BAL 2, C_ANT 20) it reads 2.0094 V.
+the 0 dBm TX on, active and powered down, must stay within 1.98 V. It is met at tt,
+ss_cold and ss_hot (1.865 V at tt at most). At ff_hot it reads 2.0531 V on bit 9's
+closed R_BAL switch, gate to drain, powered down. Bits 9 and 10 put a third of their
+resistance in the switch, where bits 0 to 8 put a tenth, so a third of the bit's RF
+swing lands on its drain while the gate sits at the 1.98 V supply. The worst of bits
+0 to 8 reads 2.0095 V, as in the earlier releases. The row stays on the pending list.
 
 The stress bench also prints the largest forward junction voltage of any balance
 switch, 0.236 to 0.238 V on an open R_BAL drain, which sits at the DC level of BAL and
@@ -88,145 +78,95 @@ note, as the datasheet explains.
 Antenna coverage
 ~~~~~~~~~~~~~~~~
 
-A radio's antenna is not 50 ohm, and a handset's antenna tuner holds it to a VSWR of
-about 2:1. The coverage bench (kelbal/bench/coverage.py, every corner) composes the
-small-signal front end at 2.0 GHz from one loaded circuit of the front end with ports in
-place of the arrays (ANT and BAL against chip vss, the supply, and the antenna at the
-board end of its bondwire) and from block AC runs of the extracted arrays. R_BAL is
-summed over its bits, and C_BAL and C_ANT are tabulated at every code, because coupling
-between their drains keeps their bits from adding. Any antenna and code is then solved
-by linear algebra, and the trim search runs on the composition.
+The coverage bench composes the small-signal front end at 2.0 GHz from one loaded
+circuit of the front end with ports in place of the arrays and from block AC runs of
+the extracted arrays. The capacitor banks are tabulated at every code, because coupling
+between their drains keeps their bits from adding, and R_BAL as two groups of bits (0
+to 5 and 6 to 10), each at every code of its own (95 states in all). Any antenna and
+code is then solved by linear algebra, and the trim search runs on the composition.
 
-At tt and ff_hot the bench trims the transistors against the antenna that needs the
-highest R_BAL, the two capacitance extremes and the 50 ohm antenna. It fails when the
-complex TX and ANT gains of the composition and of the transistors differ by more than
-1 dB or 5 degrees at the trimmed code or 2 LSB either side of it on any array. The three
-antennas of the circles end at an array end (11.6 to 22.2 dB), and the 50 ohm antenna
-nulls to 68.5 dB at tt and 76.1 dB at ff_hot, where a small error in a gain shows most.
-The worst disagreement was 0.041 dB and 0.12 degrees at tt and 0.461 dB and 2.07 degrees
-at ff_hot, both at the 50 ohm null. The run of commit 55419d6, without the 50 ohm
-antenna, agreed within 0.002 dB and 0.004 degrees.
-
-The 50 ohm figure of the composition comes from its own trim, and at ss_cold and ff_hot
-it is a few tenths of a dB from the transistor trim's. The two shares are
-stretch rows (coverage_vswr15 at least 0.9, coverage_vswr20 at least 0.8) that gate
-nothing until the widened balance network lands, and they stand on the pending list
-with their figures. ``make datasheet`` draws the isolation that the trim reaches over
-the Smith chart out to VSWR 3 at each corner from the same composition
-(doc/plots/coverage.png).
+Every one of the 16 antennas on each of the VSWR 1.5 and 2.0 circles reaches 40 dB at
+every corner. The worst is 43.0 dB at ff_hot, at an antenna of 32.5 - j22.5 ohm whose
+trim ends at the top of C_BAL (one trim out of range on that circle). The worst of each
+other circle and corner is 57.3 dB or more. At tt and ff_hot the bench trims the transistors against the
+antenna that needs the highest R_BAL, the two capacitance extremes and the 50 ohm
+antenna, and compares the complex TX and ANT gains at the trimmed code and 2 LSB either
+side on every array: 0.57 dB and 3.13 degrees at tt and 0.22 dB and 4.37 degrees at
+ff_hot at worst, against 1 dB and 5 degrees.
 
 Drawn core
 ~~~~~~~~~~
 
 No GDS is kept in the repository, because the build draws it. In rbal each switch sits
-under its resistor. In cbal and cant the ring of dummies is
-full and tied to vss, and the switches and bias resistors sit below the array. Each
-bit's units are spread over the array, so a bit's switch sits at the array's edge
-beside its drain spine, not beside each unit. The R_BAL bits 0 to 4 keep single
-resistors, because splitting them into equal units adds a contact head to each unit and
-moves its value by up to 7%. Their lengths are tuned on the extraction, so each bit
-keeps its binary weight at 2.0 GHz within 0.1%.
+under its resistor, and the heavy bits sit next to where BAL leaves the array. Bits 9
+and 10 are five short units, three of them 5.73 um wide, because a body shorter than
+0.51 um cannot be drawn. In cbal and cant the ring of dummies is full and tied to vss,
+and each switch column carries drain contacts over its upper half and source contacts
+over its lower half, which takes capacitance off the drains. In the coarse banks each
+unit sits over its own slice of its bit's switch. balance_core joins the arrays' buses
+at one height. With every bit open it carries 0.254 to 0.288 pF at BAL (row at most
+0.30 pF), 75 to 85 fF more than the core of the earlier releases.
 
-Magic extracts every finger as its own MOS. ``make merged`` writes each array's netlist
-from Magic's with the parallel fingers (the same nets, model, w and l, a finger drawn
-source first turned round) as one instance with m = N and mult = N, each junction value
-the mean over the fingers, and every capacitor kept. signoff checks it against the
-schematic and Magic's capacitance. tests/test_merge.py runs both netlists side by side
-at every code, and fails on a relative difference over 1e-3. Run alone while it was
-written, it found 1.4e-7 at most (cant). The merged
-R_BAL reads r_max 108.899 ohm where Magic's own read 108.891 ohm, because the rbal bench
-holds its port at exactly 0 V (signoff/pending).
+``make merged`` writes each array's netlist from Magic's with the parallel fingers as
+one instance with m = N and mult = N, and every capacitor kept (rbal 115 MOS to 55,
+cbal 96 to 30, cbal_range 38 to 12, cant 231 to 30, cant_range 502 to 18).
+tests/test_merge.py runs both netlists side by side at a fixed-seed sample of 512
+R_BAL codes with both ends and every bit alone, and at every code of the other arrays,
+and fails on a relative difference over 1e-3.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
 The modules are written with ddt and branch equations only. Each table holds an
 admittance G + jB at the three frequencies, and the module turns it into a polynomial
-in s whose real part is even and imaginary part odd in frequency. lna_model gives the
-LNA with its bias as mixed-mode admittances (differential, common mode and the supply)
-at its inputs and outputs, with its output noise as a white_noise and a flicker_noise
-current. The arrays and the LNA need their supply port, because the chip's vdd moves
-against vss at 2 GHz (doc/failures.rst).
-
-The model bench (kelbal/bench/model.py) prints each figure under a name that says
-whether it comes from the transistors or the model. The agreement row, model_isolation,
-is the larger difference at 1.94 and 2.06 GHz: 0.07, 0.09, 0.80 and 0.98 dB at tt,
-ss_cold, ss_hot and ff_hot (0.26, 0.08, 0.40 and 1.16 dB at the deepest-null codes of the
-run of commit 55419d6). The model's noise figure is within 0.25 dB of the
-transistors' at every corner in the third release's CI run, a figure that no row
-judges.
+in s whose real part is even and imaginary part odd in frequency. The arrays' copies in
+the model bench sit at the front end's own DC levels of BAL and ANT. model_isolation,
+the larger difference at 1.94 and 2.06 GHz, reads 0.026, 0.034, 0.086 and 0.052 dB at
+tt, ss_cold, ss_hot and ff_hot (2.19 dB at ss_hot in the run of commit 55d387f, before
+the keeper, doc/failures.rst).
 
 Wake-up sequencer
 ~~~~~~~~~~~~~~~~~
 
 The random pd pattern is seeded and holds pulses shorter than the synchroniser, and pd
 rising and reset in every state. The seqbench command bench runs both testbenches, and
-the flow times the routed design with one corner loaded at a time
-(CORNERS = slow fast). The clock tree is built behind the clock gate only (three
-clkbuf_2), so the free-running clock stays a 4.06 fF wire to the two synchroniser flops
-and the gate, and the build fails if a buffer other than clkbuf_1 or clkbuf_2 sits
-ahead of the gate. The flow's final netlist is mapped to the kit's cells with each
-net's extracted wire capacitance (build/seqflow/wake_seq_routed.spice). The clock's
-50 ohm source, not vdd, charges the clock input and its wire, about 12 fF.
-
-The powered-down current at ff_hot is 1.182 uA on the routed netlist, with the arrays
-extracted and the code pins driven from their register buffers (1.183 uA in the run of
-commit 55419d6), against 1.169 uA on the synthesised netlist without a clock tree (CI
-run of commit 026b9be).
+the flow times the routed design with one corner loaded at a time. The flow's final
+netlist is mapped to the kit's cells with each net's extracted wire capacitance
+(build/seqflow/wake_seq_routed.spice).
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-In the CI run signoff's faults check passed all three faults of signoff/kelbal.toml and
-the cbal configuration caught its own. The run reports only that each fault was caught.
-The fault figures come from ``signoff sim`` runs and a patched copy of the project, not
-from the CI run. With the small LNA coupling capacitors the model's noise figure moves
-with the transistors' (5.72 to 19.75 dB at tt). A unit swap that keeps each bit's count
-is not caught by LVS, which merges parallel capacitors, so the layout fault moves a unit
-instead.
+In the CI run signoff's faults check passed all three faults of signoff/kelbal.toml,
+the cbal configuration caught its own by LVS, and the cbal_range configuration caught
+its grounded metal 2 plate under the capacitors by its c_off row (0.056 to 0.062 pF at
+every corner, with DRC and LVS clean). The figures of the other faults come from
+``signoff sim`` runs on a patched copy in the third release.
 
 Sign-off cost
 -------------
 
 CI counts the kelbal configuration's CPU time with ``/usr/bin/time`` over signoff and
-every simulation under it, and the whole ``.ci/run`` was timed the same way. The figures
-are timings of single runs, from the run folders' file times and the processes' CPU
-time, not timed tests. The speed probe ran alone just before and just after the run
-(42.63 and 42.14 s). Alone on the same machine that day it also took 54.39, 50.75,
-43.06 and 42.65 s, so the machine's own speed moved by a fifth, and the README scales
-with the probe times of the run itself. Beside the measures in the README, the run of
-commit 63f908e on 8 cores gave the following.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Measure
-     - Value
-   * - Whole ``.ci/run`` on 8 cores
-     - 1054 s
-   * - The rbal, cbal and cant configurations
-     - 23, 10 and 9 s of wall time
-   * - The kelbal configuration
-     - 752 s of wall time
-   * - Setup, build (with the sequencer's OpenROAD flow), the Python tests and the cost
-       report, the rest of the run
-     - about 260 s
-
-The run of commit efa9851 before it, whose code differs in shared helpers, in the build's
-second extraction of the merged netlists (dropped since, because signoff run checks them)
-and in the search's budget where no code reaches 55 dB, gave the same
-figures with 71.7 CPU-minutes (4224 s user, 81 s system), 71.4 min of run-folder time
-and 13 min 26 s of wall time for the configuration, with the probe at 43.06 and 42.65 s.
-
-Two changes gave the cut from the run of commit 55419d6, which used 90.2 CPU-minutes
-(the review's run of commit 84e3aeb, with the same benches, used 247 on the slowest
-machine met). The arrays are simulated from their
-merged-finger netlists, so each transient holds 105 array MOS in place of 402, and every
-transient factors its matrix with KLU in place of Sparse 1.3 (doc/failures.rst). The wakeup and duplex runs remain the largest, because
-their 2 GHz tones set the step and every clock edge costs about 100 time points.
+every simulation under it. The speed probe ran alone just before and just after the run
+(31.83 and 30.27 s), and twice more alone after it (31.04 and 31.34 s). The whole
+``.ci/run`` took 1066 s on 8 cores, of which the kelbal configuration took 661 s and the
+six array and core configurations 160 s. The scaled sum, 64.9 x 82 / 30.27 = 175.8
+minutes, misses the 150-minute budget and stands on the pending list. The same
+configuration at commit 55d387f an hour earlier used 71.6 CPU-minutes with the probe at
+41.21 s (142.5 scaled), and the previous release's run of commit 63f908e used 65.1 with
+the probe at 42.14 s (126.8 scaled), so the CPU sum stayed within 10% while the probe's
+reading of the machine moved by a third. The wakeup and duplex runs remain the largest,
+because their 2 GHz tones set the step and every clock edge costs about 100 time points.
 
 Earlier runs
 ------------
+
+The run of commit 55d387f, the widened network's first clean-clone CI, ended exit 1:
+SIGNOFF PASS for the five arrays and balance_core, and SIGNOFF FAIL for kelbal, where
+model_isolation read 2.19 dB at ss_hot and the coverage bench's check failed at tt
+(doc/failures.rst), and device_stress stayed open; its other 32 spec items passed. The run of commit 63f908e of the previous release used 65.1
+CPU-minutes (3831 s user, 78 s system) with the probe at 42.63 and 42.14 s, and ended
+SIGNOFF OPEN for kelbal (25 of 26 spec items) on the 9-bit R_BAL without coarse banks.
 
 The run of commit 55419d6 on 2026-12-20 ran 356 Python tests and ended as the run of
 commit 63f908e, with the deepest-null trim codes (R_BAL 147, 213, 272 and 69, C_BAL 8, 9,
