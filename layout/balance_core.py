@@ -379,6 +379,21 @@ class Driver:
         rect(cell, "m2", x - 0.16, self.strap_y - 0.16, x + 0.16, y)
 
 
+def biased_driver(cell, x, strap_y, rail_y, devices, bit, code):
+    """A bit's two-inverter driver with the follower that biases its open drain, on the gate bar."""
+    driver = Driver(cell, x, strap_y, devices[f"XDn{bit}"][2], devices[f"XDp{bit}"][2],
+                    devices[f"XGn{bit}"][2], devices[f"XGp{bit}"][2], f"{code}{bit}")
+    driver.tie_sources(cell, rail_y[0] + 0.1)
+    follower = devices[f"XBf{bit}"][2]
+    bf = Mos(cell, driver.gn.x1 + 0.6, NMOS_LOW, finger_width(follower), follower["l"], 1, "n")
+    rect(cell, "poly", driver.gn.gates[-1], NMOS_LOW - 0.46, bf.gates[0] + follower["l"] / 2, NMOS_LOW - 0.13)
+    bias_x, supply_x = bf.columns
+    bf.strap(cell, supply_x, NTAP[0])
+    bf.strap(cell, bias_x, strap_y + 0.16)
+    via1(cell, bias_x, strap_y)
+    return driver, bf, bias_x
+
+
 def rows(cell, x0, x1, nmos_high, strap_y):
     """Supply rails, wells and implants that run under every driver; returns the substrate rail."""
     tap(cell, x0, NTAP[0], x1, NTAP[1], "nsdm")
@@ -849,18 +864,7 @@ def build_capacitor_array(library, spice, name, rf, code, size, inner, most, ord
     drops = {}
     for bit in order:
         switch_parameters = devices[f"XS{bit}"][2]
-        driver = Driver(cell, x, strap_y, devices[f"XDn{bit}"][2], devices[f"XDp{bit}"][2],
-                        devices[f"XGn{bit}"][2], devices[f"XGp{bit}"][2], f"{code}{bit}")
-        driver.tie_sources(cell, rail_y[0] + 0.1)
-
-        # Add the follower on the second inverter's gate bar
-        follower = devices[f"XBf{bit}"][2]
-        bf = Mos(cell, driver.gn.x1 + 0.6, NMOS_LOW, finger_width(follower), follower["l"], 1, "n")
-        rect(cell, "poly", driver.gn.gates[-1], NMOS_LOW - 0.46, bf.gates[0] + follower["l"] / 2, NMOS_LOW - 0.13)
-        bias_x, supply_x = bf.columns
-        bf.strap(cell, supply_x, NTAP[0])
-        bf.strap(cell, bias_x, strap_y + 0.16)
-        via1(cell, bias_x, strap_y)
+        driver, bf, bias_x = biased_driver(cell, x, strap_y, rail_y, devices, bit, code)
 
         # Stack the switch rows, with the bias resistor to their right
         switch = StackedSwitch(cell, x + 0.7, bar_centre, switch_parameters, most, columns[-1])
@@ -1018,18 +1022,7 @@ def build_bank(library, spice, name, rf, code, rf_top):
     for bit in bits:
         first, last = slices[bit][0], slices[bit][-1]
         x = snap(first.rows[0].mos.x0 - 1.2)
-        driver = Driver(cell, x, strap_y, devices[f"XDn{bit}"][2], devices[f"XDp{bit}"][2],
-                        devices[f"XGn{bit}"][2], devices[f"XGp{bit}"][2], f"{code}{bit}")
-        driver.tie_sources(cell, rail_y[0] + 0.1)
-
-        # Add the follower on the second inverter's gate bar
-        follower = devices[f"XBf{bit}"][2]
-        bf = Mos(cell, driver.gn.x1 + 0.6, NMOS_LOW, finger_width(follower), follower["l"], 1, "n")
-        rect(cell, "poly", driver.gn.gates[-1], NMOS_LOW - 0.46, bf.gates[0] + follower["l"] / 2, NMOS_LOW - 0.13)
-        bias_x, supply_x = bf.columns
-        bf.strap(cell, supply_x, NTAP[0])
-        bf.strap(cell, bias_x, strap_y + 0.16)
-        via1(cell, bias_x, strap_y)
+        driver, _, bias_x = biased_driver(cell, x, strap_y, rail_y, devices, bit, code)
         if bias_x + 0.5 > last.drain_x:
             raise ValueError(f"{name}: the follower of bit {bit} lies right of its bias resistor")
 

@@ -84,16 +84,22 @@ def rbal_figures(conductance, susceptance):
     }
 
 
-def capacitor_figures(conductance, susceptance, name, low, high):
-    """Capacitance at the end codes in pF, smallest and largest step in fF, and Q at the end codes."""
-    conductance = _vector(conductance, CAPACITOR_CODES, f"{name} conductance")
-    susceptance = _vector(susceptance, CAPACITOR_CODES, f"{name} susceptance")
+def capacitor_sweep(conductance, susceptance, name, codes, low, high):
+    """Checked conductance and susceptance of a capacitor sweep, and its capacitance, which must lie in low to high."""
+    conductance = _vector(conductance, codes, f"{name} conductance")
+    susceptance = _vector(susceptance, codes, f"{name} susceptance")
     farads = capacitance(susceptance)
 
     # Reject values no working array gives
     if farads.min() < low or farads.max() > high:
         raise ValueError(f"{name} spans {farads.min() * 1e12:.4g} to {farads.max() * 1e12:.4g} pF, "
                          f"outside {low * 1e12:g} to {high * 1e12:g} pF")
+    return conductance, susceptance, farads
+
+
+def capacitor_figures(conductance, susceptance, name, low, high):
+    """Capacitance at the end codes in pF, smallest and largest step in fF, and Q at the end codes."""
+    conductance, susceptance, farads = capacitor_sweep(conductance, susceptance, name, CAPACITOR_CODES, low, high)
     if conductance.min() < 0:
         raise ValueError(f"negative conductance of {name}, {conductance.min():.4g} S at code {int(conductance.argmin())}")
     for code in (0, CAPACITOR_CODES - 1):
@@ -122,14 +128,7 @@ def rbal_reach_figures(conductance, susceptance):
 
 def bank_figures(conductance, susceptance, name, codes, low, high):
     """Open residue, smallest and largest step (on less off), span in pF, and Q at the top code."""
-    conductance = _vector(conductance, codes, f"{name} conductance")
-    susceptance = _vector(susceptance, codes, f"{name} susceptance")
-    farads = capacitance(susceptance)
-
-    # Reject values no working bank gives
-    if farads.min() < low or farads.max() > high:
-        raise ValueError(f"{name} spans {farads.min() * 1e12:.4g} to {farads.max() * 1e12:.4g} pF, "
-                         f"outside {low * 1e12:g} to {high * 1e12:g} pF")
+    conductance, susceptance, farads = capacitor_sweep(conductance, susceptance, name, codes, low, high)
     if conductance[-1] <= 0:
         raise ValueError(f"{name} has no conductance at code {codes - 1}, so its Q is unbounded")
 
