@@ -587,7 +587,8 @@ Cause
 Fix
    Switches 17% wider (14 and 28 fingers of 2 um): Q 17.6 at tt and 10.1 at ss_hot.
    The open residue rose from 36 to 41 fF at tt and 45 fF at ss_hot, inside its 50 fF
-   row.
+   row on the schematic. As drawn it missed that row, and the entry on the drawn core
+   below narrows the switches again, so the Q floor stays unmet (signoff/pending).
 
 ANT pad shunt after the coarse C_ANT bank
 -----------------------------------------
