@@ -161,6 +161,14 @@ because their 2 GHz tones set the step and every clock edge costs about 100 time
 Earlier runs
 ------------
 
+The commits after 86ed278 change the documents, one label of the datasheet generator,
+signoff/pending, and two refactors that share code (the biased driver placement of the
+layout script, whose six GDS files keep the same geometry, and the capacitance check
+of the array figures). A ``.ci/run`` of commit 8816455 on a clean clone confirmed them:
+exit 0 in 1075 s, the same verdicts, and every value of the kelbal configuration equal
+to the run of commit 86ed278. Its kelbal configuration used 63.3 CPU-minutes (3716 s
+user, 81 s system), and the probe took 31.59 s alone after it (164.3 minutes scaled).
+
 The run of commit 55d387f, the widened network's first clean-clone CI, ended exit 1:
 SIGNOFF PASS for the five arrays and balance_core, and SIGNOFF FAIL for kelbal, where
 model_isolation read 2.19 dB at ss_hot and the coverage bench's check failed at tt

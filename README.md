@@ -180,7 +180,8 @@ configuration with its planted faults: SIGNOFF PASS for the five arrays and for
 balance_core, SIGNOFF OPEN for kelbal (35 of 36 spec items, faults 3 of 3). The LNA,
 bias, coil and sequencer are not drawn. `make loss`, `make crossings` and `make records`
 were not run on the widened network. The loss check on the schematic before drawing is
-in the datasheet. [doc/runs.rst](doc/runs.rst) gives the full account.
+in the datasheet. A run of commit 8816455, after refactors, gave the same values.
+[doc/runs.rst](doc/runs.rst) gives the full account.
 
 ## Planted faults
 
