@@ -491,7 +491,10 @@ the CI run.
      - README, Benchmark: the CI run of commit efa9851 on a clean clone used 71.7
        CPU-minutes (71.4 min of run-folder time), the probe took 43.06 and 42.65 s
        alone before and after it, and the scaled sum is 137.9 minutes. KLU in every
-       transient gave a third of the cut (doc/failures.rst)
+       transient gave a third of the cut (doc/failures.rst). Not met since the widened
+       network: the CI run of commit 86ed278 used 64.9 CPU-minutes, within 10% of the
+       earlier runs, but the probe read 31.83 and 30.27 s on the same machine, so the
+       scaled sum is 175.8 minutes (signoff/pending, signoff_cost)
 
 Crossed corners
 ---------------
