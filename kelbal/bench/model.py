@@ -11,7 +11,8 @@ import numpy as np
 
 from kelbal import measure, records
 from kelbal.bench.frontend import FREQUENCY, ROOT, FrontEnd, environment, log, print_code
-from kelbal.bench.trim import START, front_end_levels, isolation_db, trim
+from kelbal.bench.trim import START, code_pins, front_end_levels, isolation_db, trim
+from kelbal.coverage import ARRAY_NODES
 from kelbal.model import (EXCITATIONS, FLICKER_HZ, FREQUENCIES, LNA_PINS, MODEL_LEVELS, SOURCE_OHM, ModelError,
                           array_tables, lna_tables, model_cards, noise_terms, osdi_lines)
 from kelbal.ngspice import SimulationError, read_values, run_batch
@@ -75,16 +76,13 @@ def array_copy(port, drive, vdd, level=0.0):
     solver's rounding.
     """
     label = f"{port}_{drive}"
-    arrays = {"bal": [("rbal", "rb", 11), ("cbal", "cb", 5), ("cbal_range", "cbr", 2)],
-              "ant": [("cant", "ca", 5), ("cant_range", "car", 3)]}[port]
     lines = [f"* {port} arrays driven at their {drive}"]
-    for cell, pin, bits in arrays:
+    for cell in (name for name, node in ARRAY_NODES.items() if node == port):
         names = []
-        for bit in range(bits):
-            name = f"{pin}{bit}"
-            lines.append(f"R{name}_{label} s{name} b{name}_{label} 1k")
-            lines.append(f"Xreg_{name}_{label} b{name}_{label} 0 0 vdd_{label} vdd_{label} {name}_{label} {BUFFER}")
-            names.append(f"{name}_{label}")
+        for pin in code_pins(cell):
+            lines.append(f"R{pin}_{label} s{pin} b{pin}_{label} 1k")
+            lines.append(f"Xreg_{pin}_{label} b{pin}_{label} 0 0 vdd_{label} vdd_{label} {pin}_{label} {BUFFER}")
+            names.append(f"{pin}_{label}")
         lines.append(f"X{cell}_{label} {label} 0 vdd_{label} {' '.join(names)} {cell}")
     lines.append(f"Vport_{label} {label} 0 dc {level:.9g} {'ac 1' if drive == 'port' else 'ac 0'}")
     lines.append(f"Vvdd_{label} vdd_{label} 0 dc {vdd} {'ac 1' if drive == 'supply' else 'ac 0'}")

@@ -12,14 +12,14 @@ from kelbal import measure
 from kelbal.bench.frontend import (FREQUENCY, ROOT, TRANSIENT_SOLVER, UPPER_LEVELS, FrontEnd, cpu_seconds, deck,
                                    enable_sources, environment, instance, log, print_code)
 from kelbal.bench.trim import START, trim
+from kelbal.coverage import ARRAY_NODES
 from kelbal.netlist import NetlistError, Subcircuit, tokens, read_subcircuits
 from kelbal.ngspice import SimulationError, run_batch
 from kelbal.trim import SearchError
 
-# Blocks whose every 1.8 V MOS is held to the limit
-CELLS = ("rbal", "cbal", "cbal_range", "cant", "cant_range", "lna")
-# Blocks whose junctions are reported when forward biased
-SWITCHES = ("rbal", "cbal", "cbal_range", "cant", "cant_range")
+# Blocks whose junctions are reported when forward biased, and every 1.8 V MOS held to the limit
+SWITCHES = tuple(ARRAY_NODES)
+CELLS = SWITCHES + ("lna",)
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?")
 KIT = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
