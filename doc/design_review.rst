@@ -492,9 +492,9 @@ the CI run.
        CPU-minutes (71.4 min of run-folder time), the probe took 43.06 and 42.65 s
        alone before and after it, and the scaled sum is 137.9 minutes. KLU in every
        transient gave a third of the cut (doc/failures.rst). Not met since the widened
-       network: the CI run of commit 86ed278 used 64.9 CPU-minutes, within 10% of the
-       earlier runs, but the probe read 31.83 and 30.27 s on the same machine, so the
-       scaled sum is 175.8 minutes (signoff/pending, signoff_cost)
+       network: the CI run of commit ab82593 used 62.4 CPU-minutes, less than the
+       earlier runs, but the probe read 31.63 and 36.44 s on the same machine, so the
+       scaled sum is 161.8 minutes (signoff/pending, signoff_cost)
 
 Crossed corners
 ---------------

@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README and the datasheet come from the ``.ci/run`` of commit 86ed278
+The figures of the README and the datasheet come from the ``.ci/run`` of commit ab82593
 on a clean clone on 2026-12-21, except where a section names another run.
 
 The run behind the figures
@@ -148,26 +148,27 @@ Sign-off cost
 
 CI counts the kelbal configuration's CPU time with ``/usr/bin/time`` over signoff and
 every simulation under it. The speed probe ran alone just before and just after the run
-(31.83 and 30.27 s), and twice more alone after it (31.04 and 31.34 s). The whole
-``.ci/run`` took 1066 s on 8 cores, of which the kelbal configuration took 661 s and the
-six array and core configurations 160 s. The scaled sum, 64.9 x 82 / 30.27 = 175.8
-minutes, misses the 150-minute budget and stands on the pending list. The same
-configuration at commit 55d387f an hour earlier used 71.6 CPU-minutes with the probe at
-41.21 s (142.5 scaled), and the previous release's run of commit 63f908e used 65.1 with
-the probe at 42.14 s (126.8 scaled), so the CPU sum stayed within 10% while the probe's
-reading of the machine moved by a third. The wakeup and duplex runs remain the largest,
-because their 2 GHz tones set the step and every clock edge costs about 100 time points.
+(31.63 and 36.44 s). The whole ``.ci/run`` took 1070 s on 8 cores, of which the kelbal
+configuration took 686 s and the six array and core configurations 150 s. The scaled
+sum, 62.4 x 82 / 31.63 = 161.8 minutes, misses the 150-minute budget and stands on the
+pending list. The probe read 30.3 to 36.4 s alone today, against 41 to 54 s in earlier
+sessions on the same machine and 41.21 s before the CI run of commit 55d387f, whose
+71.6 CPU-minutes scaled to 142.5. The previous release's run of commit 63f908e used 65.1
+CPU-minutes with the probe at 42.14 s (126.8 scaled). The CPU sum has not grown, while
+the probe's reading of the machine moved by a third. The wakeup and duplex runs remain
+the largest, because their 2 GHz tones set the step and every clock edge costs about
+100 time points.
 
 Earlier runs
 ------------
 
-The commits after 86ed278 change the documents, one label of the datasheet generator,
-signoff/pending, and two refactors that share code (the biased driver placement of the
-layout script, whose six GDS files keep the same geometry, and the capacitance check
-of the array figures). A ``.ci/run`` of commit 8816455 on a clean clone confirmed them:
-exit 0 in 1075 s, the same verdicts, and every value of the kelbal configuration equal
-to the run of commit 86ed278. Its kelbal configuration used 63.3 CPU-minutes (3716 s
-user, 81 s system), and the probe took 31.59 s alone after it (164.3 minutes scaled).
+The runs of commits 86ed278 and 8816455 on clean clones, before the last refactors
+(the shared biased driver placement of the layout script, whose six GDS files keep the
+same geometry, the shared capacitance check of the array figures, and the model's and
+stress bench's lists of arrays taken from the composition), gave the same verdicts and
+every value of the kelbal configuration equal to the run of commit ab82593. They used
+64.9 CPU-minutes (probe 31.83 s before and 30.27 s after, 175.8 scaled) and 63.3
+CPU-minutes (probe 31.59 s after, 164.3 scaled).
 
 The run of commit 55d387f, the widened network's first clean-clone CI, ended exit 1:
 SIGNOFF PASS for the five arrays and balance_core, and SIGNOFF FAIL for kelbal, where

@@ -22,7 +22,7 @@ it, and a sequencer wakes the front end from power-down.
 
 ## Results
 
-The figures come from the `.ci/run` of commit 86ed278 on a clean clone on 2026-12-21,
+The figures come from the `.ci/run` of commit ab82593 on a clean clone on 2026-12-21,
 with the five arrays simulated from their extracted layout (merged-finger netlists), the
 LNA, bias and coil as schematics and the sequencer as its routed netlist. "Worst" covers
 the row's corners and, for mismatch rows, ten seeded samples at tt.
@@ -109,7 +109,7 @@ last redraws doc/datasheet.md and its plots from the last kelbal sign-off and ne
 
 `make layout` draws the five arrays and balance_core with the gdstk script
 layout/balance_core.py. Each array and the assembled core passed KLayout and Magic DRC
-and matched its schematic in the CI run of commit 86ed278 (signoff's lvs and pex).
+and matched its schematic in the CI run of commit ab82593 (signoff's lvs and pex).
 
 ![Drawn balance core](doc/balance_core.png)
 
@@ -140,7 +140,7 @@ tb/wake_seq_bench.sv runs rtl/wake_seq.sv and its gates in Icarus against a cycl
 over 20000 cycles of random pd, and tb/wake_seq_reset.sv counts X or Z outputs in reset. scripts/seqflow.sh takes it through the OpenROAD flow on
 sky130hd at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and a 26 MHz clock. The
 supply, wakeup and duplex benches simulate the routed netlist. Its figures come from the
-CI run of commit 86ed278, on the RTL, the gates and the routed design.
+CI run of commit ab82593, on the RTL, the gates and the routed design.
 
 ## Benchmark
 
@@ -148,39 +148,39 @@ The sum of the run times of `signoff run signoff/kelbal.toml` must stay under 15
 CPU-minutes on the slowest machine met, whose speed probe `../shared/timing/probe` takes
 82 s: scaled sum = sum x 82 s / the probe's time on the machine of the run. CI times the
 configuration with `/usr/bin/time`, and `scripts/signoff_cost.py` adds up its run
-folders. The figures come from the `.ci/run` of commit 86ed278 on 8 cores, with the probe
+folders. The figures come from the `.ci/run` of commit ab82593 on 8 cores, with the probe
 run alone just before and just after it.
 
 | Measure | Value |
 |---|---|
-| CPU time of the kelbal configuration | 64.9 min (3810 s user, 82 s system) |
-| Sum of its 64 run folders' times | 64.0 min |
-| Speed probe, before and after the run | 31.83 s and 30.27 s |
-| Scaled sum, over the faster probe | 64.9 x 82 / 30.27 = 175.8 min, over the 150 |
-| Wall time of the configuration and of `.ci/run` | 11 min 1 s, 17 min 46 s |
+| CPU time of the kelbal configuration | 62.4 min (3667 s user, 79 s system) |
+| Sum of its 64 run folders' times | 61.4 min |
+| Speed probe, before and after the run | 31.63 s and 36.44 s |
+| Scaled sum, over the faster probe | 62.4 x 82 / 31.63 = 161.8 min, over the 150 |
+| Wall time of the configuration and of `.ci/run` | 11 min 26 s, 17 min 50 s |
 
 | Bench | Runs | Sum (min) | Longest (min) |
 |---|---|---|---|
-| wakeup | 4 | 21.8 | 5.5 (tt) |
-| duplex | 4 | 15.8 | 4.1 (ss_cold) |
-| supply | 2 | 10.7 | 6.4 (ff_hot, powered down) |
-| stress, stability | 8 | 7.6 | |
-| trim, coverage, model | 22 | 4.4 | |
+| wakeup | 4 | 20.2 | 5.1 (tt) |
+| duplex | 4 | 14.6 | 3.7 (tt) |
+| supply | 2 | 11.1 | 7.0 (ff_hot, powered down) |
+| stress, stability | 8 | 7.3 | |
+| trim, coverage, model | 22 | 4.3 | |
 | seqflow, rbal and the rest | 24 | 3.8 | |
 
-The scaled sum misses the budget and stands on signoff/pending. The CPU sum is within
-10% of the previous release's (65.1 min), but the probe read 30 to 32 s this time
-against 41 to 54 s earlier on the same machine, and 41.21 s an hour before this run,
-when the same configuration scaled to 142.5 min (CI run of commit 55d387f).
+The scaled sum misses the budget and stands on signoff/pending. The CPU sum is below
+the previous release's (65.1 min), but the probe read 30 to 36 s today against 41 to
+54 s in earlier sessions on the same machine, and 41.21 s before the CI run of commit
+55d387f, which scaled to 142.5 min with 71.6 CPU-minutes.
 
 ## What was run and what was not
 
-The `.ci/run` of commit 86ed278 ran the build, the 468 Python tests and every
+The `.ci/run` of commit ab82593 ran the build, the 468 Python tests and every
 configuration with its planted faults: SIGNOFF PASS for the five arrays and for
 balance_core, SIGNOFF OPEN for kelbal (35 of 36 spec items, faults 3 of 3). The LNA,
 bias, coil and sequencer are not drawn. `make loss`, `make crossings` and `make records`
 were not run on the widened network. The loss check on the schematic before drawing is
-in the datasheet. A run of commit 8816455, after refactors, gave the same values.
+in the datasheet. Runs of commits 86ed278 and 8816455 gave the same values.
 [doc/runs.rst](doc/runs.rst) gives the full account.
 
 ## Planted faults

@@ -12,7 +12,7 @@ capacitor at the antenna pad (C_ANT). A differential common-gate LNA amplifies t
 receive signal into the mixer, a constant-gm reference biases it, and a small sequencer
 brings the front end out of power-down.
 
-Every figure below comes from the `.ci/run` of commit 86ed278 on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
+Every figure below comes from the `.ci/run` of commit ab82593 on a clean clone (verdict OPEN), on the drawn arrays' capacitance extraction with the LNA, bias and coil as schematics and the sequencer as its routed netlist, unless its row says otherwise.
 
 ## Block diagram
 
