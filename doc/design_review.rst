@@ -495,6 +495,11 @@ the CI run.
        network: the CI run of commit ab82593 used 62.4 CPU-minutes, less than the
        earlier runs, but the probe read 31.63 and 36.44 s on the same machine, so the
        scaled sum is 161.8 minutes (signoff/pending, signoff_cost)
+   * - 39
+     - A code held while the supply moves; the trim procedure named only temperature.
+     - medium
+     - The datasheet: find the code again once the supply or temperature moves.
+     - Not covered: no bench holds a code across the supply
 
 Crossed corners
 ---------------

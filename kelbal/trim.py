@@ -42,7 +42,8 @@ FAR_DB = 30.0
 EXTRA_NEWTON_STEPS = 3
 
 # Least-loss null: the least C_BAL at which a code reaches this isolation, the stretch
-# row plus 10 dB for the drift until the next trim
+# row plus 10 dB kept in hand for a small drift before the next trim, not for a move
+# across the supply range
 REACH_DB = 55.0
 
 # Neighbourhood of the least-loss code that the refinement searches, in LSB

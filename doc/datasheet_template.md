@@ -1,15 +1,16 @@
 # Kelbal electrical-balance duplexer front end
 
-Kelbal is the receive front end of a 2.0 GHz FDD radio on SKY130. It lets the transmitter
-and the receiver share one antenna without an off-chip duplexer. A tapped hybrid coil
-joins the TX pad, the antenna pad (ANT) and a balance node (BAL). When the admittance
-at BAL is the antenna end's admittance scaled by the coil's skew factor of 1.5, the TX
-signal reaches both coil ends in common mode and the receive port, the differential
-voltage between the coil ends, sees a null. You set that null with three digital codes:
-a 9-bit balance resistor (R_BAL), a 5-bit balance capacitor (C_BAL) and a 5-bit shunt
-capacitor at the antenna pad (C_ANT). A differential common-gate LNA amplifies the
-receive signal into the mixer, a constant-gm reference biases it, and a small sequencer
-brings the front end out of power-down.
+Kelbal is the receive front end of a 2.0 GHz FDD radio on SKY130. It lets the
+transmitter and the receiver share one antenna without an off-chip duplexer. A tapped
+hybrid coil joins the TX pad, the antenna pad (ANT) and a balance node (BAL). When the
+admittance at BAL is the antenna end's admittance scaled by the coil's skew factor of
+1.5, the TX signal reaches both coil ends in common mode and the receive port, the
+differential voltage between the coil ends, sees a null. You set that null with five
+digital codes: an 11-bit balance resistor (R_BAL, RB[10:0]), a 5-bit fine and a 2-bit
+coarse balance capacitor (C_BAL, CB[4:0] and CBR[1:0]), and a 5-bit fine and a 3-bit
+coarse shunt capacitor at the antenna pad (C_ANT, CA[4:0] and CAR[2:0]). A differential
+common-gate LNA amplifies the receive signal into the mixer, a constant-gm reference
+biases it, and a small sequencer brings the front end out of power-down.
 
 {{run}}
 
@@ -158,11 +159,13 @@ Noise figure against frequency, ANT to the LNA output, from `.noise` at the same
 
 ## Balance code and trim procedure
 
-The balance point moves with the antenna, the process and the temperature, because the
-balance resistor drifts with temperature. You therefore find the code at each corner of
-use, and again when the antenna changes. The search that Kelbal uses works on the signed
-bridge error, the complex ratio of the TX and antenna gains at the LNA output at
-2.0 GHz, which is close to linear in the R_BAL conductance and the two capacitances:
+The balance point moves with the antenna, the process, the supply and the temperature,
+because the balance resistor drifts with temperature and its switches' on-resistance
+follows the supply. You therefore find the code at the conditions of use, again whenever
+the supply or the temperature has moved since the last trim, and when the antenna
+changes. The search that Kelbal uses works on the signed bridge error, the complex ratio
+of the TX and antenna gains at the LNA output at 2.0 GHz, which is close to linear in
+the R_BAL conductance and the two capacitances:
 
 1. Measure the capacitor banks alone at every code (fine C_BAL and C_ANT, coarse C_BAL
    and C_ANT), which gives their capacitance tables at the corner.
@@ -181,13 +184,14 @@ bridge error, the complex ratio of the TX and antenna gains at the LNA output at
 Only C_ANT - k C_BAL is set by the antenna, so several codes null the bridge, and each
 step of C_BAL up with k times as much at C_ANT puts more capacitance on both coil ends
 and costs insertion loss. The search therefore keeps the least capacitance at BAL that
-still gives 55 dB, the stretch isolation plus 10 dB for drift until the next trim. Where
-no code reaches 55 dB, a search of two codes on each array around the best code
-finishes, and the deepest code is returned. A coarse step is smaller than the fine span
-beside it, so a code that combines the two is not monotonic: where a fine code ends
-within 2 LSB of its end, the neighbouring coarse code is searched as well, and a null is
-called out of range only beyond the ends of the whole coarse and fine range. For the
-50 ohm antenna both coarse banks stay at code 0.
+still gives 55 dB, the stretch isolation plus 10 dB kept in hand for a small drift
+before the next trim, not for a move across the supply range. Where no code reaches
+55 dB, a search of two codes on each array around the best code finishes, and the
+deepest code is returned. A coarse step is smaller than the fine span beside it, so a
+code that combines the two is not monotonic: where a fine code ends within 2 LSB of its
+end, the neighbouring coarse code is searched as well, and a null is called out of range
+only beyond the ends of the whole coarse and fine range. For the 50 ohm antenna both
+coarse banks stay at code 0.
 
 It stops after at most 80 evaluations and always returns a code. Where that code
 sits at the end of an array and the null lies beyond that end, the search also says so,
