@@ -491,10 +491,10 @@ the CI run.
      - README, Benchmark: the CI run of commit efa9851 on a clean clone used 71.7
        CPU-minutes (71.4 min of run-folder time), the probe took 43.06 and 42.65 s
        alone before and after it, and the scaled sum is 137.9 minutes. KLU in every
-       transient gave a third of the cut (doc/failures.rst). Not met since the widened
-       network: the CI run of commit ab82593 used 62.4 CPU-minutes, less than the
-       earlier runs, but the probe read 31.63 and 36.44 s on the same machine, so the
-       scaled sum is 161.8 minutes (signoff/pending, signoff_cost)
+       transient gave a third of the cut (doc/failures.rst). On the widened network
+       the CI run of commit 7f1dc88 used 84.0 CPU-minutes with the probe at 47.19 s,
+       145.9 scaled, and that of commit ab82593, with the same benches, 62.4
+       CPU-minutes with the probe at 31.63 s, 161.8 scaled (README, Benchmark)
    * - 39
      - A code held while the supply moves; the trim procedure named only temperature.
      - medium

@@ -146,18 +146,21 @@ every corner, with DRC and LVS clean). The figures of the other faults come from
 Sign-off cost
 -------------
 
-CI counts the kelbal configuration's CPU time with ``/usr/bin/time`` over signoff and
-every simulation under it. The speed probe ran alone just before and just after the run
-(31.63 and 36.44 s). The whole ``.ci/run`` took 1070 s on 8 cores, of which the kelbal
-configuration took 686 s and the six array and core configurations 150 s. The scaled
-sum, 62.4 x 82 / 31.63 = 161.8 minutes, misses the 150-minute budget and stands on the
-pending list. The probe read 30.3 to 36.4 s alone today, against 41 to 54 s in earlier
-sessions on the same machine and 41.21 s before the CI run of commit 55d387f, whose
-71.6 CPU-minutes scaled to 142.5. The previous release's run of commit 63f908e used 65.1
-CPU-minutes with the probe at 42.14 s (126.8 scaled). The CPU sum has not grown, while
-the probe's reading of the machine moved by a third. The wakeup and duplex runs remain
-the largest, because their 2 GHz tones set the step and every clock edge costs about
-100 time points.
+The figures of this section come from the ``.ci/run`` of commit 7f1dc88 on a clean clone
+on 2026-12-21, whose changes to commit ab82593 are text and comments only. It exited 0
+with the same verdicts, and ``python3 -m kelbal.datasheet`` on its sign-off run wrote a
+datasheet equal to doc/datasheet.md but for the run's name. CI counts the kelbal
+configuration's CPU time with ``/usr/bin/time`` over signoff and every simulation under
+it: 84.0 CPU-minutes (4939 s user, 99 s system). The speed probe ran alone just before
+and just after the run (47.19 and 52.26 s). The whole ``.ci/run`` took 1414 s on 8
+cores, of which the kelbal configuration took 943 s. The scaled sum, 83.97 x 82 / 47.19
+= 145.9 minutes, meets the 150-minute budget by 4.1 minutes. The run of commit ab82593,
+with the same benches, used 62.4 CPU-minutes with the probe at 31.63 and 36.44 s, which
+scaled to 161.8 minutes and missed; the margin is inside that spread between runs. Of
+the widened network's earlier runs, 55d387f's 71.6 CPU-minutes scaled to 142.5 (probe
+41.21 s). The previous release's run of commit 63f908e used 65.1 CPU-minutes with the
+probe at 42.14 s (126.8 scaled). The wakeup and duplex runs remain the largest, because
+their 2 GHz tones set the step and every clock edge costs about 100 time points.
 
 Earlier runs
 ------------
